@@ -18,7 +18,7 @@ vsrc    src   0     dc 0 ac 1
 rsrc    src   pp    50
 xcoup   pp 0 gp gn ct coupler
 
-xcore   gp gn ct dp dn ib_ota ib_ref en loop loop vdd 0 olexa_core
+xcore   gp gn ct ctr dp dn ib_ota ib_ref en loop loop vdd 0 olexa_core
 xbias   ibias vref en ib_ota ib_ref ib_bb1 ib_bb2 ib_cmp ib_dac loop_dac loop_dac
 +       vdd 0 olexa_bias
 xbb     dp dn bbp bbn ib_bb1 ib_bb2 vdd 0 olexa_bb

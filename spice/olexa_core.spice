@@ -2,7 +2,7 @@
 * olexa_core.spice  envelope detector, replica and bias loop
 * ----------------------------------------------------------------------
 
-.subckt olexa_core gp gn ct dp dn ib_ota ib_ref en loop_out loop_in vdd vss
+.subckt olexa_core gp gn ct ctr dp dn ib_ota ib_ref en loop_out loop_in vdd vss
 
 * ======================================================================
 * Main detector
@@ -16,8 +16,12 @@ XM2    dpx   gn    vss   vss   sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=32 AD=23.
 * across R_L, cuts the swing by a quarter and makes the DAC step follow
 * the transistor corner. It also hides the pair's drains from dp.
 XM15   dp    vcas  dpx   vss   sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 AD=5.8 AS=6.5 PD=45 PS=50
-* one 5 kOhm segment, shared by every load and the DAC reference
-XRL1   vdd   dp    vss   sky130_fd_pr__res_high_po w=1.41 l=20.5
+* Four 5 kOhm segments, two in parallel by two in series: the value of
+* one segment at four times its area, which halves the load mismatch.
+XRL1A  vdd   dpm   vss   sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRL1B  vdd   dpm   vss   sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRL1C  dpm   dp    vss   sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRL1D  dpm   dp    vss   sky130_fd_pr__res_high_po w=1.41 l=20.5
 
 * ======================================================================
 * Replica detector
@@ -26,7 +30,10 @@ XRL1   vdd   dp    vss   sky130_fd_pr__res_high_po w=1.41 l=20.5
 XM3    dnx   ctr   vss   vss   sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=32 AD=23.2 AS=24.6 PD=180 PS=190
 XM4    dnx   ctr   vss   vss   sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=32 AD=23.2 AS=24.6 PD=180 PS=190
 XM16   dn    vcas  dnx   vss   sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 AD=5.8 AS=6.5 PD=45 PS=50
-XRL2   vdd   dn    vss   sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRL2A  vdd   dnm   vss   sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRL2B  vdd   dnm   vss   sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRL2C  dnm   dn    vss   sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRL2D  dnm   dn    vss   sky130_fd_pr__res_high_po w=1.41 l=20.5
 
 * ======================================================================
 * Reference branch

@@ -7,7 +7,7 @@
 .subckt olexa_rx gp gn ct ibias vref clk en thr0 thr1 thr2 thr3 dout ready dp_test
 + vdd vss
 
-xcore   gp gn ct dp_test dn ib_ota ib_ref en loop_core loop_core vdd vss olexa_core
+xcore   gp gn ct ctr dp_test dn ib_ota ib_ref en loop_core loop_core vdd vss olexa_core
 
 xbias   ibias vref en ib_ota ib_ref ib_bb1 ib_bb2 ib_cmp ib_dac loop_dac loop_dac
 +       vdd vss olexa_bias
