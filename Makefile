@@ -72,17 +72,38 @@ test: unit signoff
 unit: cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim $(CORE_NET)
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
 # ======================================================================
+# Drawn core
+# ======================================================================
+
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CORE_GDS       := build/gds/olexa_core.gds
+CORE_NET       := build/extracted/olexa_core_merged.spice
+
+layout:
+	$(KLAYOUT_PYTHON) layout/olexa_core.py
+	signoff run signoff/olexa_core.toml
+
+$(CORE_GDS): layout/olexa_core.py
+	$(KLAYOUT_PYTHON) layout/olexa_core.py
+
+# The channel's benches simulate Magic's extraction with each transistor's
+# fingers joined, which runs 2.5 times faster and keeps every capacitor.
+$(CORE_NET): $(CORE_GDS) layout/merge_fingers.py
+	signoff extract signoff/olexa_core.toml olexa_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/olexa_core.spice $@
+
+# ======================================================================
 # Parts not built yet
 # ======================================================================
 
-layout model sweep:
+model sweep:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:

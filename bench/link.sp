@@ -6,38 +6,22 @@ olexa link bench: trim, then one PRBS7 period at 100 Mb/s
 .include $ROOT/spice/olexa_trim.spice
 .include $ROOT/spice/olexa_rx.spice
 .include $ROOT/bench/link_envelope.inc
+.include $ROOT/bench/stimulus.inc
 
 .option method=gear
 .param vin_mv = 49
 .param gain   = 0.49
-.param en0    = 0
 .param offset_mv = 0
+.param thr    = 6
 
 * ======================================================================
-* Supplies and references
+* Threshold code
 * ======================================================================
-vdd     vdd   0     {vdd}
-vbias   vbsup 0     {vdd}
-ibias   vbsup ibias 10u
-* The clamp gives the bias source a compliance at vdd while disabled,
-* when the block takes no current; it is off once enabled.
-dclamp  ibias vbsup dclamp
-.model  dclamp d
-vref    vrefs 0     1.2
-rref    vrefs vref  1k
-
-* ======================================================================
-* Clock, enable and threshold code
-* ======================================================================
-vclk    clks  0     pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
-rclk    clks  clk   50
-ven     ens   0     pulse({en0*vdd} {vdd} 20n 100p 100p 10u 20u)
-ren     ens   en    50
-* thr = 6, the 12 mV default
-vthr0   thr0  0     0
-vthr1   thr1  0     {vdd}
-vthr2   thr2  0     {vdd}
-vthr3   thr3  0     0
+* thr pins from the code, 6 (12 mV) by default
+vthr0   thr0  0     {vdd*(thr - 2*floor(thr/2))}
+vthr1   thr1  0     {vdd*(floor(thr/2) - 2*floor(thr/4))}
+vthr2   thr2  0     {vdd*(floor(thr/4) - 2*floor(thr/8))}
+vthr3   thr3  0     {vdd*floor(thr/8)}
 
 * ======================================================================
 * Carrier
@@ -59,8 +43,8 @@ rtick   tick  0     1k
 * Detector offset stand-in
 * ======================================================================
 * A current into dp shifts it as a detector offset of offset_mv would
-* (4.88 kOhm is R_L in parallel with the sense divider); zero by default.
-bofs    0     dp    i = {offset_mv*1e-3/4.88e3}
+* (4.70 kOhm is R_L in parallel with the sense divider); zero by default.
+bofs    0     dp    i = {offset_mv*1e-3/4.70e3}
 
 * ======================================================================
 * Receiver

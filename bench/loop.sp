@@ -4,6 +4,15 @@ olexa loop bench: replica bias loop gain by Tian's probe
 * ----------------------------------------------------------------------
 
 * ======================================================================
+* Blocks outside the core
+* ======================================================================
+* Sign-off supplies these itself where they are listed cells, as in the
+* whole channel's configuration; the core's own configuration needs them.
+.include $ROOT/spice/coupler.spice
+.include $ROOT/spice/olexa_bias.spice
+.include $ROOT/spice/olexa_bb.spice
+
+* ======================================================================
 * Supplies and references
 * ======================================================================
 vdd     vdd   0     {vdd}

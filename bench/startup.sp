@@ -5,20 +5,7 @@ olexa startup bench: enable step, replica loop settling
 
 .option method=gear
 
-* ======================================================================
-* Supplies and references
-* ======================================================================
-vdd     vdd   0     {vdd}
-vbias   vbsup 0     {vdd}
-ibias   vbsup ibias 10u
-* The clamp gives the bias source a compliance at vdd while disabled,
-* when the block takes no current; it is off once enabled.
-dclamp  ibias vbsup dclamp
-.model  dclamp d
-vref    vrefs 0     1.2
-rref    vrefs vref  1k
-ven     ens   0     pulse(0 {vdd} 20n 100p 100p 10u 20u)
-ren     ens   en    50
+.include $ROOT/bench/stimulus.inc
 
 * ======================================================================
 * Coupler, no carrier

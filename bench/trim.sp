@@ -5,29 +5,13 @@ olexa trim bench: offset search, then a test-current ramp on dp
 
 .include $ROOT/spice/olexa_trim.spice
 .include $ROOT/spice/olexa_rx.spice
+.include $ROOT/bench/stimulus.inc
 
 .option method=gear
 
 * ======================================================================
-* Supplies and references
+* Threshold code
 * ======================================================================
-vdd     vdd   0     {vdd}
-vbias   vbsup 0     {vdd}
-ibias   vbsup ibias 10u
-* The clamp gives the bias source a compliance at vdd while disabled,
-* when the block takes no current; it is off once enabled.
-dclamp  ibias vbsup dclamp
-.model  dclamp d
-vref    vrefs 0     1.2
-rref    vrefs vref  1k
-
-* ======================================================================
-* Clock, enable and threshold code
-* ======================================================================
-vclk    clks  0     pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
-rclk    clks  clk   50
-ven     ens   0     pulse(0 {vdd} 20n 100p 100p 10u 20u)
-ren     ens   en    50
 * thr = 0, so the trip point is the trimmed offset itself
 vthr0   thr0  0     0
 vthr1   thr1  0     0

@@ -146,13 +146,4 @@ XM12   enb   en    vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 AD=0.145 AS=
 XM13   ct    enb   vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XM14   ctr   enb   vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
-* ======================================================================
-* Wire estimates
-* ======================================================================
-Cwdp   dp    vss   10f
-Cwdn   dn    vss   10f
-Cwct   ct    vss   20f
-Cwctr  ctr   vss   10f
-Cwtap  loop_in vss 3f
-
 .ends olexa_core

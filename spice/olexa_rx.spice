@@ -14,7 +14,7 @@ xbias   ibias vref en ib_ota ib_ref ib_bb1 ib_bb2 ib_cmp ib_dac loop_dac loop_da
 
 xbb     dp_test dn bbp bbn ib_bb1 ib_bb2 vdd vss olexa_bb
 
-xslicer bbp bbn dp_test code0 code1 code2 code3 code4 code5 half
+xslicer bbp bbn dp_test ct ctr code0 code1 code2 code3 code4 code5 half
 +       tcode0 tcode1 tcode2 tcode3 cmp ib_cmp ib_dac vdd vss olexa_slicer
 
 xbuf    cmp ready dout vdd vss olexa_buf
