@@ -20,7 +20,7 @@ def test_patches_exist():
 def test_patch_applies_to_a_copy(patch, tmp_path):
     text = patch.read_text()
     assert text.lower().startswith("deliberate test bug"), "first line must say it is a deliberate test bug"
-    for folder in ("spice", "rtl", "bench"):
+    for folder in ("spice", "rtl", "bench", "layout"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path,
                             capture_output=True, text=True)
