@@ -18,7 +18,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 RESCAP = ["low", "typical", "high"]
 CELLS = ["coupler", "olexa_core", "olexa_bias", "olexa_bb", "olexa_slicer", "olexa_buf"]
-MEASURES = {"link": "link link.dat", "trim": "trim trim.dat",
+MEASURES = {"link": "link link.dat", "link_held": "link link.dat", "trim": "trim trim.dat",
             "loop": "tian loop.tian", "dacref": "tian dacref.tian",
             "startup": "settle startup.dat"}
 
@@ -65,6 +65,8 @@ def main():
     parser.add_argument("--cap", default="typical")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--mismatch", action="store_true")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="override a .param of the deck (repeatable)")
     args = parser.parse_args()
 
     if args.process not in PROCESSES:
@@ -76,10 +78,18 @@ def main():
     deck = ROOT / "bench" / f"{args.bench}.sp"
     if not deck.is_file():
         sys.exit(f"sim.py: no bench deck {deck}")
+    overrides = []
+    for setting in args.param:
+        name, _, value = setting.partition("=")
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name) or not value:
+            sys.exit(f"sim.py: --param takes NAME=VALUE, not '{setting}'")
+        overrides.append((name, value))
 
     tag = f"{args.bench}_{args.process}_{args.temp:g}C_{args.vdd:g}V_{args.res}_{args.cap}_s{args.seed}"
     if args.mismatch:
         tag += "_mm"
+    for name, value in overrides:
+        tag += f"_{name}" + re.sub(r"[^A-Za-z0-9.+-]", "_", value)
     run = ROOT / "build" / "sim" / tag
     run.mkdir(parents=True, exist_ok=True)
 
@@ -87,6 +97,13 @@ def main():
     cells = [f".include {ROOT}/spice/{cell}.spice" for cell in CELLS]
     lines = [text[0]] + header(args.process, args.res, args.cap, args.temp, args.vdd,
                                args.seed, args.mismatch) + cells + text[1:]
+
+    # overrides
+    # Of two .param lines of one name ngspice keeps the last, wherever the
+    # first is used, so the overrides go in just above .end.
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
+    end = ends[-1] if ends else len(lines)
+    lines[end:end] = [f".param {name}={value}" for name, value in overrides]
     (run / "run.sp").write_text("\n".join(lines) + "\n")
 
     # The kit's init file selects per-finger binning (ngbehavior=hsa);

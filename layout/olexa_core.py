@@ -571,8 +571,8 @@ def draw():
     # ==================================================================
     # Sense divider MIM pairs above the top lines
     # ==================================================================
-    mims = [("dp", "tapp", 4, 4), ("tapp", "vss", 4, 6), ("dn", "loop_out", 4, 4),
-            ("loop_out", "vss", 4, 6), ("ib_ref", "tapr", 4, 4), ("tapr", "vss", 4, 6)]
+    mims = [("dn", "loop_out", 4, 4), ("loop_out", "vss", 4, 6),
+            ("ib_ref", "tapr", 4, 4), ("tapr", "vss", 4, 6)]
     for index, (top_net, bottom_net, w, l) in enumerate(mims):
         x = 2.0 + index * 6.5
         plate, top = mim(c, x, Y_MIM, w, l)
@@ -694,7 +694,7 @@ def draw():
     # Centre tap: 1k, 2 pF MIM, compensation MIM
     # ==================================================================
     x_rct = 30.0
-    low, high = resistor(c, x_rct, -12.0, 1.41, 3.2)
+    low, high = resistor(c, x_rct, -12.0, 2.85, 3.2)
     x_low = snap((low[0] + low[2]) / 2)
     stub(c, x_low, low[1] + 0.2, Y_CTN)
     via(c, x_low, high[1] + 1.0, "met1", "met3")

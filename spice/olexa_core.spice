@@ -49,7 +49,9 @@ XRR2   rr1   ib_ref vss  sky130_fd_pr__res_high_po w=1.41 l=20.5
 * Taps at 0.4 of the node: 120k over 80k from dp and dn (20k segments),
 * 240k over 160k from the reference. The low ratio leaves the OTA tail
 * 0.3 V at ss, -40 C, 1.62 V. The MIM pairs (2:3, as the resistors) keep
-* the taps flat above the loop's unity gain.
+* the taps flat above the loop's unity gain. The dp divider only matches
+* the dc load of dn; its tap drives nothing, so it has no MIM pair, which
+* would add 24 fF to the detector output pole.
 XRDP1  dp    dpa   vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
 XRDP2  dpa   dpb   vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
 XRDP3  dpb   dpc   vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
@@ -60,8 +62,6 @@ XRDP7  tapp  dpf   vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
 XRDP8  dpf   dpg   vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
 XRDP9  dpg   dph   vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
 XRDP10 dph   vss   vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
-XCDP1  dp    tapp  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCDP2  tapp  vss   sky130_fd_pr__cap_mim_m3_1 w=4 l=6
 
 XRDN1  dn    dna   vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
 XRDN2  dna   dnb   vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
@@ -127,12 +127,14 @@ XM18   vcs2  vcs2  vss   vss   sky130_fd_pr__nfet_01v8 W=2 L=1 AD=0.58 AS=0.58 P
 * Centre tap
 * ======================================================================
 * The barrier capacitance puts carrier in common mode on the secondary.
-* The 2 pF MIM grounds it at ct and the 1k keeps it off the replica gates
-* (ctr), so the replica stays blind to the carrier. The RC sits outside
-* the loop, which sees it as a lead-lag load. The main pair's gate charge
-* moves ct at each envelope edge and drains through the 1k in about 3 ns;
-* a larger resistor leaves a slow tail after carrier bursts.
-XRCT   ctr   ct    vss   sky130_fd_pr__res_high_po w=1.41 l=3.2
+* The 2 pF MIM grounds it at ct and the 500 Ohm keeps it off the replica
+* gates (ctr), so the replica stays blind to the carrier. The RC sits
+* outside the loop, which sees it as a lead-lag load. The main pair's
+* gate charge moves ct at each envelope edge and drains through the
+* resistor in about 1 ns; the tail it leaves sets the falling delay at
+* the cold corners, where 1 kOhm gave 0.2 to 0.5 ns more distortion. The
+* trim's gate share flows through it too.
+XRCT   ctr   ct    vss   sky130_fd_pr__res_high_po w=2.85 l=3.2
 XCCT   ct    vss   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * loop compensation, unity gain near 40 MHz
 XCCR   ctr   vss   sky130_fd_pr__cap_mim_m3_1 w=8 l=8

@@ -35,7 +35,7 @@ XM11   ib_dac   ib_dac   vss      vss  sky130_fd_pr__nfet_01v8 W=4     L=2    AD
 XM12   pref     ib_dac   vss      vss  sky130_fd_pr__nfet_01v8 W=16    L=2    AD=4.64  AS=4.64  PD=32.6  PS=32.6                  $ 40 uA
 XM13   pref     pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=2    AD=0.435 AS=0.435 PD=3.58  PS=3.58  m=314 mult=314
 XM14   nref     pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=2    AD=0.435 AS=0.435 PD=3.58  PS=3.58  m=64 mult=64    $ copy onto the NMOS unit
-XM15   nref     nref     vss      vss  sky130_fd_pr__nfet_01v8 W=0.5   L=4    AD=0.145 AS=0.145 PD=1.58  PS=1.58  m=64 mult=64    $ NMOS unit 64/64 of the PMOS unit
+XM15   nref     nref     vss      vss  sky130_fd_pr__nfet_01v8 W=0.5   L=4    AD=0.145 AS=0.145 PD=1.58  PS=1.58  m=32 mult=32    $ NMOS unit 64/32 of the PMOS unit
 
 * ======================================================================
 * Midscale
@@ -44,9 +44,9 @@ XM15   nref     nref     vss      vss  sky130_fd_pr__nfet_01v8 W=0.5   L=4    AD
 * leave dp and 32 units flow into ct, to return through the code sinks.
 * The ctr sink returns the relief current of the code cells, so the OTA
 * carries no trim current; it need not match.
-XM16   dp       nref     vss      vss  sky130_fd_pr__nfet_01v8 W=0.5   L=4    AD=0.145 AS=0.145 PD=1.58  PS=1.58  m=16 mult=16
-XM17   ct       pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=2    AD=0.435 AS=0.435 PD=3.58  PS=3.58  m=32 mult=32
-XM18   ctr      ib_dac   vss      vss  sky130_fd_pr__nfet_01v8 W=1.8   L=2    AD=0.522 AS=0.522 PD=4.18  PS=4.18                  $ about 32 units
+XM16   dp       nref     vss      vss  sky130_fd_pr__nfet_01v8 W=0.5   L=4    AD=0.145 AS=0.145 PD=1.58  PS=1.58  m=8 mult=8
+XM17   ct       pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=2    AD=0.435 AS=0.435 PD=3.58  PS=3.58  m=64 mult=64
+XM18   ctr      ib_dac   vss      vss  sky130_fd_pr__nfet_01v8 W=3.6   L=2    AD=1.04  AS=1.04  PD=7.78  PS=7.78                  $ about 64 units
 
 * ======================================================================
 * Trim cells
@@ -67,7 +67,7 @@ XTC0P  code0_t  code0_b  vdd      vdd  sky130_fd_pr__pfet_01v8 W=0.84  L=0.15 AD
 XTC0N  code0_t  code0_b  vss      vss  sky130_fd_pr__nfet_01v8 W=0.42  L=0.15 AD=0.122 AS=0.122 PD=1.42  PS=1.42
 XDC0   code0_d  pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=4    AD=0.435 AS=0.435 PD=3.58  PS=3.58
 XKC0   code0_k  nref     vss      vss  sky130_fd_pr__nfet_01v8 W=0.5   L=4    AD=0.145 AS=0.145 PD=1.58  PS=1.58
-XRC0   code0_r  pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=2    AD=0.435 AS=0.435 PD=3.58  PS=3.58
+XRC0   code0_r  pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=2    AD=0.435 AS=0.435 PD=3.58  PS=3.58  m=2 mult=2
 XSDC0  dp       code0_b  code0_d  vdd  sky130_fd_pr__pfet_01v8 W=0.42  L=0.15 AD=0.122 AS=0.122 PD=1.42  PS=1.42
 XXDC0  vss      code0_t  code0_d  vdd  sky130_fd_pr__pfet_01v8 W=0.42  L=0.15 AD=0.122 AS=0.122 PD=1.42  PS=1.42
 XSKC0  ct       code0_t  code0_k  vss  sky130_fd_pr__nfet_01v8 W=0.42  L=0.15 AD=0.122 AS=0.122 PD=1.42  PS=1.42
@@ -82,7 +82,7 @@ XTC1P  code1_t  code1_b  vdd      vdd  sky130_fd_pr__pfet_01v8 W=0.84  L=0.15 AD
 XTC1N  code1_t  code1_b  vss      vss  sky130_fd_pr__nfet_01v8 W=0.42  L=0.15 AD=0.122 AS=0.122 PD=1.42  PS=1.42
 XDC1   code1_d  pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=4    AD=0.435 AS=0.435 PD=3.58  PS=3.58  m=2 mult=2
 XKC1   code1_k  nref     vss      vss  sky130_fd_pr__nfet_01v8 W=0.5   L=4    AD=0.145 AS=0.145 PD=1.58  PS=1.58  m=2 mult=2
-XRC1   code1_r  pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=2    AD=0.435 AS=0.435 PD=3.58  PS=3.58  m=2 mult=2
+XRC1   code1_r  pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=2    AD=0.435 AS=0.435 PD=3.58  PS=3.58  m=4 mult=4
 XSDC1  dp       code1_b  code1_d  vdd  sky130_fd_pr__pfet_01v8 W=0.42  L=0.15 AD=0.122 AS=0.122 PD=1.42  PS=1.42
 XXDC1  vss      code1_t  code1_d  vdd  sky130_fd_pr__pfet_01v8 W=0.42  L=0.15 AD=0.122 AS=0.122 PD=1.42  PS=1.42
 XSKC1  ct       code1_t  code1_k  vss  sky130_fd_pr__nfet_01v8 W=0.42  L=0.15 AD=0.122 AS=0.122 PD=1.42  PS=1.42
@@ -97,7 +97,7 @@ XTC2P  code2_t  code2_b  vdd      vdd  sky130_fd_pr__pfet_01v8 W=0.84  L=0.15 AD
 XTC2N  code2_t  code2_b  vss      vss  sky130_fd_pr__nfet_01v8 W=0.42  L=0.15 AD=0.122 AS=0.122 PD=1.42  PS=1.42
 XDC2   code2_d  pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=4    AD=0.435 AS=0.435 PD=3.58  PS=3.58  m=4 mult=4
 XKC2   code2_k  nref     vss      vss  sky130_fd_pr__nfet_01v8 W=0.5   L=4    AD=0.145 AS=0.145 PD=1.58  PS=1.58  m=4 mult=4
-XRC2   code2_r  pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=2    AD=0.435 AS=0.435 PD=3.58  PS=3.58  m=4 mult=4
+XRC2   code2_r  pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=2    AD=0.435 AS=0.435 PD=3.58  PS=3.58  m=8 mult=8
 XSDC2  dp       code2_b  code2_d  vdd  sky130_fd_pr__pfet_01v8 W=0.42  L=0.15 AD=0.122 AS=0.122 PD=1.42  PS=1.42
 XXDC2  vss      code2_t  code2_d  vdd  sky130_fd_pr__pfet_01v8 W=0.42  L=0.15 AD=0.122 AS=0.122 PD=1.42  PS=1.42
 XSKC2  ct       code2_t  code2_k  vss  sky130_fd_pr__nfet_01v8 W=0.42  L=0.15 AD=0.122 AS=0.122 PD=1.42  PS=1.42
@@ -112,7 +112,7 @@ XTC3P  code3_t  code3_b  vdd      vdd  sky130_fd_pr__pfet_01v8 W=0.84  L=0.15 AD
 XTC3N  code3_t  code3_b  vss      vss  sky130_fd_pr__nfet_01v8 W=0.42  L=0.15 AD=0.122 AS=0.122 PD=1.42  PS=1.42
 XDC3   code3_d  pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=4    AD=0.435 AS=0.435 PD=3.58  PS=3.58  m=8 mult=8
 XKC3   code3_k  nref     vss      vss  sky130_fd_pr__nfet_01v8 W=0.5   L=4    AD=0.145 AS=0.145 PD=1.58  PS=1.58  m=8 mult=8
-XRC3   code3_r  pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=2    AD=0.435 AS=0.435 PD=3.58  PS=3.58  m=8 mult=8
+XRC3   code3_r  pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=2    AD=0.435 AS=0.435 PD=3.58  PS=3.58  m=16 mult=16
 XSDC3  dp       code3_b  code3_d  vdd  sky130_fd_pr__pfet_01v8 W=0.42  L=0.15 AD=0.122 AS=0.122 PD=1.42  PS=1.42
 XXDC3  vss      code3_t  code3_d  vdd  sky130_fd_pr__pfet_01v8 W=0.42  L=0.15 AD=0.122 AS=0.122 PD=1.42  PS=1.42
 XSKC3  ct       code3_t  code3_k  vss  sky130_fd_pr__nfet_01v8 W=0.42  L=0.15 AD=0.122 AS=0.122 PD=1.42  PS=1.42
@@ -127,7 +127,7 @@ XTC4P  code4_t  code4_b  vdd      vdd  sky130_fd_pr__pfet_01v8 W=0.84  L=0.15 AD
 XTC4N  code4_t  code4_b  vss      vss  sky130_fd_pr__nfet_01v8 W=0.42  L=0.15 AD=0.122 AS=0.122 PD=1.42  PS=1.42
 XDC4   code4_d  pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=4    AD=0.435 AS=0.435 PD=3.58  PS=3.58  m=16 mult=16
 XKC4   code4_k  nref     vss      vss  sky130_fd_pr__nfet_01v8 W=0.5   L=4    AD=0.145 AS=0.145 PD=1.58  PS=1.58  m=16 mult=16
-XRC4   code4_r  pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=2    AD=0.435 AS=0.435 PD=3.58  PS=3.58  m=16 mult=16
+XRC4   code4_r  pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=2    AD=0.435 AS=0.435 PD=3.58  PS=3.58  m=32 mult=32
 XSDC4  dp       code4_b  code4_d  vdd  sky130_fd_pr__pfet_01v8 W=1     L=0.15 AD=0.29  AS=0.29  PD=2.58  PS=2.58
 XXDC4  vss      code4_t  code4_d  vdd  sky130_fd_pr__pfet_01v8 W=1     L=0.15 AD=0.29  AS=0.29  PD=2.58  PS=2.58
 XSKC4  ct       code4_t  code4_k  vss  sky130_fd_pr__nfet_01v8 W=1     L=0.15 AD=0.29  AS=0.29  PD=2.58  PS=2.58
@@ -142,7 +142,7 @@ XTC5P  code5_t  code5_b  vdd      vdd  sky130_fd_pr__pfet_01v8 W=0.84  L=0.15 AD
 XTC5N  code5_t  code5_b  vss      vss  sky130_fd_pr__nfet_01v8 W=0.42  L=0.15 AD=0.122 AS=0.122 PD=1.42  PS=1.42
 XDC5   code5_d  pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=4    AD=0.435 AS=0.435 PD=3.58  PS=3.58  m=32 mult=32
 XKC5   code5_k  nref     vss      vss  sky130_fd_pr__nfet_01v8 W=0.5   L=4    AD=0.145 AS=0.145 PD=1.58  PS=1.58  m=32 mult=32
-XRC5   code5_r  pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=2    AD=0.435 AS=0.435 PD=3.58  PS=3.58  m=32 mult=32
+XRC5   code5_r  pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=2    AD=0.435 AS=0.435 PD=3.58  PS=3.58  m=64 mult=64
 XSDC5  dp       code5_b  code5_d  vdd  sky130_fd_pr__pfet_01v8 W=1     L=0.15 AD=0.29  AS=0.29  PD=2.58  PS=2.58
 XXDC5  vss      code5_t  code5_d  vdd  sky130_fd_pr__pfet_01v8 W=1     L=0.15 AD=0.29  AS=0.29  PD=2.58  PS=2.58
 XSKC5  ct       code5_t  code5_k  vss  sky130_fd_pr__nfet_01v8 W=1     L=0.15 AD=0.29  AS=0.29  PD=2.58  PS=2.58
@@ -157,7 +157,7 @@ XTHP   half_t   half_b   vdd      vdd  sky130_fd_pr__pfet_01v8 W=0.84  L=0.15 AD
 XTHN   half_t   half_b   vss      vss  sky130_fd_pr__nfet_01v8 W=0.42  L=0.15 AD=0.122 AS=0.122 PD=1.42  PS=1.42
 XDH    half_d   pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=8    AD=0.435 AS=0.435 PD=3.58  PS=3.58
 XKH    half_k   nref     vss      vss  sky130_fd_pr__nfet_01v8 W=0.5   L=8    AD=0.145 AS=0.145 PD=1.58  PS=1.58
-XRH    half_r   pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=4    AD=0.435 AS=0.435 PD=3.58  PS=3.58
+XRH    half_r   pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=2    AD=0.435 AS=0.435 PD=3.58  PS=3.58
 XSDH   dp       half_b   half_d   vdd  sky130_fd_pr__pfet_01v8 W=0.42  L=0.15 AD=0.122 AS=0.122 PD=1.42  PS=1.42
 XXDH   vss      half_t   half_d   vdd  sky130_fd_pr__pfet_01v8 W=0.42  L=0.15 AD=0.122 AS=0.122 PD=1.42  PS=1.42
 XSKH   ct       half_t   half_k   vss  sky130_fd_pr__nfet_01v8 W=0.42  L=0.15 AD=0.122 AS=0.122 PD=1.42  PS=1.42
