@@ -81,7 +81,8 @@ op
 let code = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)) / v(vdd)
 echo "code = $&code"
 
-* Trip point by bisection of the test current, at the trim temperature,
+* Trip point by bisection of the test current over 3 uA either way
+* (about 15 mV at dp), at the trim temperature,
 * at the far end, and back at the trim temperature. The third pass must
 * repeat the first to the microvolt, which shows that both temperatures
 * saw one mismatch draw. A DC sweep would take twice as long here,
@@ -96,21 +97,21 @@ foreach pass 1 2 3
   op
   let base = v(dp) - v(dn)
   set basev = "$&base"
-  set low = -1e-6
-  set high = 1e-6
+  set low = -3e-6
+  set high = 3e-6
   alter itest dc = $low
   op
   if v(cmp) < $vddv / 2
-    echo "drift: cmp is low with the test current at -1 uA"
+    echo "drift: cmp is low with the test current at -3 uA"
     quit 1
   end
   alter itest dc = $high
   op
   if v(cmp) > $vddv / 2
-    echo "drift: cmp is high with the test current at +1 uA"
+    echo "drift: cmp is high with the test current at +3 uA"
     quit 1
   end
-  repeat 12
+  repeat 14
     let middle = ($low + $high) / 2
     set middlev = "$&middle"
     alter itest dc = $middlev

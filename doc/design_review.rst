@@ -12,9 +12,11 @@ Olexa design review record
 The architecture was reviewed before design by readers who had only the
 specification and the plan. Their findings (R1 to R10) and the cases of a
 second reading of the plan (C1 to C3) are listed below with the fix taken
-in this design and the bench, test or run that covers each. Figures quoted
-here come from the schematic with estimated wire loads. Where a run is not
-part of CI, the run is named.
+in this design and the bench, test or run that covers each. The first cut
+as built was then read and run again (D1 to D6, section 3). Figures in
+section 2 come from the first cut's schematic with estimated wire loads;
+figures in section 3 come from the drawn and extracted core. Where a run
+is not part of CI, the run is named.
 
 2. Findings
 ===========
@@ -134,7 +136,7 @@ The table gives each finding, its severity, the fix and its coverage.
        The largest offsets shrink by about half when hot (seed 1: -23.2 to
        -12.3 mV), as the case predicts from gm/I, so a cold trim can leave
        10 mV of error against the 12 mV default threshold.
-     - Not benched yet (pending: ``drift``).
+     - Superseded by D1: the drift bench and its rows (section 3).
    * - C2
      - The threshold added to the trim code saturates near the top of the
        code range, so the threshold is cut silently.
@@ -153,3 +155,84 @@ The table gives each finding, its severity, the fix and its coverage.
        at ss_hot is 25 mV at 49.5 mV input (the design run named under R1),
        so the 12 mV default threshold sits at about half the swing.
      - link rows at ss_hot.
+
+3. Review of the first cut as built
+===================================
+
+The table gives each finding on the first cut, its severity, the fix taken
+and the row or run that covers it. Rows named here are in the channel's
+configuration and run on the extracted core in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The trim held the code found at enable while the detector offset
+       follows gm/I. Seed 1 at tt found code 43 at -40 C and 38 at 125 C;
+       the 125 C code held at -40 C gave 5.01 ns falling delay and 4.22 ns
+       of distortion.
+     - blocks tpd_fall, pwd in use
+     - Every code bit sinks NMOS units from ct, which return through the
+       centre-tap resistor from ctr, and sources half-length PMOS cells
+       into dp. The gate share is 0.84 of the step at tt and moves the main
+       pair's gates against the replica's, so it follows gm times R_L as a
+       threshold-voltage offset does. PMOS units into ctr return the sink
+       current, so the OTA output current does not change with the code.
+       The step is @@LSB@@. The seed-1 case on the final design (held-code
+       link bench, ``bench/link_held.sp``, outside CI): @@SEED1@@
+     - trim_drift_cold, trim_drift_hot (drift bench, 20 samples); the link
+       at threshold codes 4 and 8 at every corner; trim.lsb_mv at every
+       corner and sample. @@D1COVER@@
+   * - D2
+     - The kit's mismatch gives nfet_01v8 a threshold-voltage term only, so
+       current-factor mismatch is absent from every sample.
+     - caveat
+     - Stated in the datasheet. The drift bench prints the shift of the
+       residual between the two temperatures (drift.shift_mv) for each
+       sample; its value without mismatch is the common drift of the path
+       (@@COMMON@@).
+     - Datasheet, drift bench.
+   * - D3
+     - At ff, -40 C, 1.98 V with res and cap high the first cut gave 22
+       errors before the centre-tap fix, and the case was only a recorded
+       run.
+     - blocks link_errors at a crossing
+     - ff_cold_rhigh is a fifth corner of the channel's configuration. On
+       the extracted core it first gave 1.66 ns of distortion at the
+       default threshold; removing the dp divider's MIM pair and halving
+       the centre-tap resistor brought it to @@FFRH@@.
+     - Every row of the channel's configuration at ff_cold_rhigh.
+   * - D4
+     - Distortion rises steeply as the threshold nears the idle level and
+       as the swing grows, and the rows test one amplitude and one
+       threshold.
+     - costs margin
+     - Link rows at threshold codes 4 and 8. Code 4 is the hard case at the
+       cold corners, where the swing is largest (doc/notes, threshold code
+       4 distortion, with its five attempts).
+     - link_drifted_errors, link_drifted_tpd_rise, link_drifted_tpd_fall,
+       link_drifted_pwd at five corners. The curve against carrier
+       amplitude comes with ``make sweep``, not built yet.
+   * - D5
+     - A coarse gate trim searched before the code would need more than 64
+       cycles, and a gate current returned through the OTA would move dp
+       and dn by about 29 mV.
+     - would block trim_cycles
+     - No search bits added (59 cycles). The gate share floats from ct to
+       ctr with its relief into ctr, so the OTA carries only the mismatch
+       of the two.
+     - trim_cycles; dp_v, dn_v and ct_v printed by the link bench.
+   * - D6
+     - Four times the pair area halves the drift only to 6.7 mV at 3 sigma,
+       triples the gate charge on ct and lowers the cascode-source pole.
+     - costs margin
+     - Pairs unchanged. The loads are four segments, two in parallel by two
+       in series, at four times the area and the same value.
+     - Drift rows; ff_cold_rhigh corner.
+

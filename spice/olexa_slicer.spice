@@ -28,37 +28,43 @@ XM10    cmp   pre_b vss   vss   sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.
 * ======================================================================
 * DAC reference
 * ======================================================================
-* The unit is one 1.5 um by 2 um PMOS finger, about 140 nA at tt. The
-* diodes carry many units because they charge every cell's gate after
-* enable and must settle before the search starts.
+* The PMOS unit is one 1.5 um by 2 um finger, about 140 nA at tt, and
+* the NMOS unit of the gate share is two PMOS units on a 0.5 um by 4 um
+* finger. The diodes carry many units because they charge every cell's
+* gate after enable and must settle before the search starts.
+* Multi-unit devices are m copies of one finger with mult at the same
+* count. The kit then scales the corner threshold shift by the finger's
+* width, as for the single fingers, and draws one mismatch term of the
+* spread of m independent fingers; written with nf, the low bits came
+* out 0.5 of a step weak at the major carries at ss.
 XM11   ib_dac   ib_dac   vss      vss  sky130_fd_pr__nfet_01v8 W=4     L=2    AD=1.16  AS=1.16  PD=8.58  PS=8.58                  $ I_dac, 10 uA at tt
 XM12   pref     ib_dac   vss      vss  sky130_fd_pr__nfet_01v8 W=16    L=2    AD=4.64  AS=4.64  PD=32.6  PS=32.6                  $ 40 uA
 XM13   pref     pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=2    AD=0.435 AS=0.435 PD=3.58  PS=3.58  m=314 mult=314
-XM14   nref     pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=2    AD=0.435 AS=0.435 PD=3.58  PS=3.58  m=64 mult=64    $ copy onto the NMOS unit
-XM15   nref     nref     vss      vss  sky130_fd_pr__nfet_01v8 W=0.5   L=4    AD=0.145 AS=0.145 PD=1.58  PS=1.58  m=32 mult=32    $ NMOS unit 64/32 of the PMOS unit
+XM14   nref     pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=2    AD=0.435 AS=0.435 PD=3.58  PS=3.58  m=64 mult=64
+XM15   nref     nref     vss      vss  sky130_fd_pr__nfet_01v8 W=0.5   L=4    AD=0.145 AS=0.145 PD=1.58  PS=1.58  m=32 mult=32
 
 * ======================================================================
 * Midscale
 * ======================================================================
-* Code 32 must leave dp and the centre tap where they were, so 16 units
-* leave dp and 32 units flow into ct, to return through the code sinks.
-* The ctr sink returns the relief current of the code cells, so the OTA
-* carries no trim current; it need not match.
+* Code 32 must leave dp and the centre tap where they were, so 32 dp
+* cells' worth leaves dp and 32 NMOS units flow into ct, to return
+* through the code sinks. The ctr sink returns the same current from the
+* relief cells, so the OTA carries no trim current; it need not match.
 XM16   dp       nref     vss      vss  sky130_fd_pr__nfet_01v8 W=0.5   L=4    AD=0.145 AS=0.145 PD=1.58  PS=1.58  m=8 mult=8
 XM17   ct       pref     vdd      vdd  sky130_fd_pr__pfet_01v8 W=1.5   L=2    AD=0.435 AS=0.435 PD=3.58  PS=3.58  m=64 mult=64
-XM18   ctr      ib_dac   vss      vss  sky130_fd_pr__nfet_01v8 W=3.6   L=2    AD=1.04  AS=1.04  PD=7.78  PS=7.78                  $ about 64 units
+XM18   ctr      ib_dac   vss      vss  sky130_fd_pr__nfet_01v8 W=3.6   L=2    AD=1.04  AS=1.04  PD=7.78  PS=7.78                  $ about 64 PMOS units
 
 * ======================================================================
 * Trim cells
 * ======================================================================
-* A step is one NMOS unit sunk from ct and half a unit (a 0.75 um
-* finger) sourced into dp. The ct sink pulls the main pair's gates below
-* the replica's through the 1 kOhm centre-tap resistor, so its share at
-* dp follows gm times R_L as a threshold-voltage offset does (0.8 of the
-* step at tt). The dp share covers load and path offsets, which stay
-* flat. A PMOS unit into ctr returns the sink's current, so the OTA
-* output current stays the same at every code. Every source steers to
-* its node or to a rail, so it never leaves saturation.
+* A step is one NMOS unit sunk from ct and one 1.5 um by 4 um PMOS cell
+* (about half a unit) sourced into dp. The ct sink pulls the main pair's
+* gates below the replica's through the 500 Ohm centre-tap resistor, so
+* its share at dp follows gm times R_L as a threshold-voltage offset does
+* (0.84 of the 1.89 mV step at tt). The dp share covers load and path
+* offsets, which stay flat. Two PMOS units into ctr return the sink's
+* current, so the OTA output current stays the same at every code. Every
+* source steers to its node or to a rail, so it never leaves saturation.
 
 * bit 0
 XIC0P  code0_b  code0    vdd      vdd  sky130_fd_pr__pfet_01v8 W=0.84  L=0.15 AD=0.244 AS=0.244 PD=2.26  PS=2.26
@@ -168,8 +174,8 @@ XXRH   vss      half_t   half_r   vdd  sky130_fd_pr__pfet_01v8 W=0.42  L=0.15 AD
 * ======================================================================
 * Threshold cells
 * ======================================================================
-* dp only, three units a step (2 mV at tt), so the threshold stays a
-* fixed voltage at dp.
+* dp only, three PMOS units a step (2 mV at tt), so the threshold stays
+* a fixed voltage at dp.
 
 * threshold bit 0
 XIT0P  tcode0_b tcode0   vdd      vdd  sky130_fd_pr__pfet_01v8 W=0.84  L=0.15 AD=0.244 AS=0.244 PD=2.26  PS=2.26
