@@ -11,6 +11,9 @@ SEED   ?= 1
 MISMATCH ?= 0
 
 PYTHON    ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CORE_GDS  := build/gds/olexa_core.gds
+CORE_NET  := build/extracted/olexa_core_merged.spice
 COSIM_DIR := build/cosim
 COSIM_SRC := rtl/olexa_trim_cosim.sv rtl/olexa_trim.sv
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -81,10 +84,6 @@ signoff: cosim $(CORE_NET)
 # ======================================================================
 # Drawn core
 # ======================================================================
-
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-CORE_GDS       := build/gds/olexa_core.gds
-CORE_NET       := build/extracted/olexa_core_merged.spice
 
 layout:
 	$(KLAYOUT_PYTHON) layout/olexa_core.py

@@ -19,8 +19,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench")
 from measure import read_table, tian_loop_gain  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-NOTE = "schematic, sign-off run"
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_cold_rhigh"]
+NOTE = "extracted core, sign-off run"
 
 
 def column(table, name):

@@ -4,9 +4,21 @@
 
 Olexa receives on-off-keyed data from DC to 100 Mb/s on a 2.4 GHz carrier through a lumped isolation transformer and gives a CMOS output that drives 1 pF. A replica-biased envelope detector sets its own zero-carrier reference, so the slicing level tracks process, supply and temperature, and a trim sequencer nulls the offset of the whole path after enable. The design uses only nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 of the SKY130 kit.
 
-Every figure in this datasheet comes from the schematic with estimated wire loads and junction areas, from the CI run of 2026-12-20 unless another run is named. No layout has been drawn or extracted yet.
+The detector, replica and OTA core (`olexa_core`) is drawn and extracted. Every transistor figure below comes from the CI run of @@CIDATE@@ with the extracted core and the other blocks as schematics with junction areas and estimated wire loads, unless another run is named.
 
-## 2. Pins
+## 2. Block diagram
+
+The signal path is on the top line and the bias loop below it.
+
+```
+ carrier ─50Ω─┐ coupler ┌─gp─► main pair ─dp──► baseband ──► slicer ──► buffer ─► dout (1 pF)
+ (bench)      │ k 0.6   ├─ct◄─500Ω─ctr─┐  dn──►  2 stages     ▲ trim DAC, dp share ▲ ready
+              │ Q 10    └─gn─►  ▲      │  ▲                   │ threshold cells    │
+                                │   OTA ◄┴─ replica pair ─dn  trim sequencer ◄─ cmp, clk, en, thr[3:0]
+              trim DAC, gate share (sinks from ct, relief into ctr)   vref ─► DAC step reference
+```
+
+## 3. Pins
 
 The top level `olexa_rx` has the pins below.
 
@@ -24,7 +36,7 @@ The top level `olexa_rx` has the pins below.
 | dp_test | analog | detector output, for test only; leave open |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-## 3. Operating conditions
+## 4. Operating conditions
 
 The channel is specified over the conditions below.
 
@@ -39,41 +51,25 @@ The channel is specified over the conditions below.
 | clock | 50 MHz |
 | output load | 1 pF |
 
-## 4. Characteristics
+## 5. Characteristics
 
-The table gives the figures of the CI run at each corner: tt is 1.80 V and 27 C, ss_hot 1.62 V and 125 C with res and cap high, ss_cold 1.62 V and -40 C with res and cap high, ff_cold 1.98 V and -40 C with res and cap low. Mismatch figures are the range over 20 fixed-seed samples.
+The table gives the figures of the CI run at each corner: tt is 1.80 V and 27 C, ss_hot 1.62 V and 125 C with res and cap high, ss_cold 1.62 V and -40 C with res and cap high, ff_cold 1.98 V and -40 C with res and cap low, and ff_cold_rhigh 1.98 V and -40 C with res and cap high. Mismatch figures are the range over 20 fixed-seed samples. Every figure is from the extracted core.
 
-| figure | tt | ss_hot | ss_cold | ff_cold | limit |
-|---|---|---|---|---|---|
-| bit errors, one PRBS7 period | 0 | 0 | 0 | 0 | 0 |
-| carrier at the gates (mV) | 49.86 | 49.85 | 49.71 | 49.85 | 47 to 50 |
-| delay, output rising (ns) | 1.14 | 1.78 | 1.27 | 0.75 | 5 |
-| delay, output falling (ns) | 1.68 | 1.84 | 2.07 | 1.40 | 5 |
-| pulse-width distortion (ns) | 0.54 | 0.06 | 0.81 | 0.65 | 1.5 |
-| offset before trim (mV) | -30.5 to 24.4 | -27.6 to 24.4 | -41.1 to 30.7 | -34.5 to 26.5 | ±50 |
-| residual offset after trim (mV) | -1.06 to 1.39 | -0.90 to 1.04 | -1.04 to 1.32 | -0.68 to 1.00 | ±2 |
-| DAC step (mV) | 1.91 to 2.14 | 1.96 to 2.17 | 1.84 to 2.14 | 1.91 to 2.18 | none |
-| replica loop margin (degrees) | 94.9 | 99.8 | 92.1 | 92.2 | ≥ 50 |
-| replica loop unity gain (MHz) | 40.0 | 40.8 | 28.9 | 40.6 | none |
-| DAC reference margin (degrees) | 79.5 | 78.9 | 82.3 | 80.7 | ≥ 50 |
-| enable to ct settled (ns) | 96 | 85 | 205 | 108 | 300 |
-| supply current (mA) | 1.03 | 0.94 | 0.92 | 1.06 | 3 at tt |
-| dp with no carrier (V) | 1.19 | 0.90 | 0.98 | 1.44 | none |
-| bit errors at 35 mV (stretch) | 0 | 0 | 0 | 0 | 0 |
+@@CHARTABLE@@
 
-Detector-output noise is an estimate from a `.noise` run (`make noise`, tt, design run outside CI): 1.5 mV rms at dp - dn from 1 MHz to 5 GHz, against the 12 mV default threshold. ngspice's devices are silent in a transient, so no link run contains it. The poly resistors were checked to make noise (9.10 nV/rtHz for one 5 kOhm load segment, as 4kTR gives).
+Detector-output noise is an estimate from a `.noise` run (`make noise`, tt, design run on the first cut's schematic, outside CI): 1.5 mV rms at dp - dn from 1 MHz to 5 GHz, against the 12 mV default threshold. ngspice's devices are silent in a transient, so no link run contains it. The estimate has not been repeated on the extracted core.
 
 The supply current excludes the sequencer, whose logic is not simulated at transistor level; its share will be taken from the flow's power report once the flow is run.
 
-## 5. Operation
+## 6. Operation
 
-### 5.1 Enable and trim
+### 6.1 Enable and trim
 
 While en is low, every bias current is off, ct is held at vss, the trim code is 32 with the half step off, and dout and ready are low. After en rises the sequencer synchronises it through two flops and then runs the schedule below, counted in clock cycles from the synchronised enable (cycle 0 is the third rising clock edge after en).
 
 | cycle | event |
 |---|---|
-| 0 to 15 | bias loop settles, code 32 |
+| 0 to 15 | bias loop and DAC reference settle, code 32 |
 | 16 to 51 | successive approximation, six cycles a bit, comparator sampled through two flops |
 | 52 | last bit decided |
 | 54 | trim code, threshold code and half step loaded |
@@ -81,29 +77,65 @@ While en is low, every bias current is off, ct is held at vss, the trim code is 
 
 The carrier must stay muted until ready, because the search reads the comparator against the replica. The link bench starts it two cycles after ready.
 
-### 5.2 Threshold
+### 6.2 Trim DAC
 
-The threshold code thr[3:0] drives its own current cells on dp, outside the 6-bit trim code, so a trim code near either end never cuts the threshold. One step is 2 mV referred to the detector output; the default is 6 (12 mV). With thr = 0 the idle output is undefined, so 1 is the least usable code. The trim spans -64 to +62 mV about code 32, against at most ±50 mV of detector offset.
+The detector offset has a part that follows the detector's gm times R_L (threshold-voltage mismatch of the pairs) and a part that is flat in millivolts at dp (loads, baseband, slicer). Each step of the 6-bit code therefore has two shares. An NMOS unit sinks current from ct, which returns through the 500 Ohm centre-tap resistor from ctr, so the main pair's gates move against the replica's exactly as a threshold-voltage offset would; two PMOS units into ctr return the same current, so the OTA output current does not change with the code. A PMOS cell of half a unit sources current into dp. At tt the gate share is 0.84 of the step. Every unit takes its current from vref across a poly resistor, so the gate share is a fixed voltage over temperature and follows the detector gain at dp.
 
-### 5.3 Output
+The step over the corners, from the trim bench's fit of dp - dn against the code during the search, is given below.
+
+@@LSBTABLE@@
+
+The half step is one cell of each share at twice the length and lands at 0.49 to 0.52 of a step at every corner (operating-point design run of the code range, outside CI). The largest step error over the code range is 0.09 of a step in the same run.
+
+A part trimmed at one end of the temperature range and run at the other keeps its code. The drift bench trims on operating points with the sample's own mismatch, then reads the residual offset with the same code at the far end of the range and again back at the trim temperature, which repeats to the microvolt and so shows that both temperatures saw one draw. Its figures from the CI run are below.
+
+@@DRIFTTABLE@@
+
+The drift is set by the baseband pairs' offset, which is flat but is corrected mostly by the gate share; with the baseband transistors' mismatch removed the spread of the shift falls from 3.0 to 1.1 mV (design runs, doc/notes). The rows that hold the residual within 4 mV at the far end are open. The seed-1 case that first showed the drift (tt, 1.8 V, `make trim MISMATCH=1 SEED=1`, schematic) now finds code 37 at -40 C and 38 at 125 C; held at the other end, the link gives the figures below (`bench/link_held.sp`, outside CI, schematic).
+
+| run | code | errors | rising delay (ns) | falling delay (ns) | distortion (ns) |
+|---|---|---|---|---|---|
+| -40 C, own trim | 37 | 0 | 0.96 | 1.71 | 0.75 |
+| -40 C, 125 C code held | 38 | 0 | 1.03 | 1.58 | 0.55 |
+| 125 C, own trim | 38 | 0 | 1.34 | 1.48 | 0.15 |
+| 125 C, -40 C code held | 37 | 0 | 1.26 | 1.61 | 0.36 |
+
+The kit models mismatch of nfet_01v8 as a threshold-voltage term only. Current-factor mismatch is therefore in no sample, and the drift figures cover the threshold-voltage part of the offset and the resistors' mismatch alone.
+
+### 6.3 Threshold
+
+The threshold code thr[3:0] drives its own current cells on dp, outside the 6-bit trim code, so a trim code near either end never cuts the threshold. One step is 2 mV referred to the detector output; the default is 6 (12 mV). With thr = 0 the idle output is undefined, so 1 is the least usable code. The link is run at codes 4 and 8 as well, which stand for a trim drift of 4 mV either way (section 5).
+
+### 6.4 Output
 
 dout is the comparator output gated by ready, through a tapered inverter chain that drives 1 pF. Any dout edge between enable and the first carrier counts as an error in the link bench.
 
-## 6. Curves
+## 7. Drawn core
 
-The curves below are drawn by `doc/plots.py` from the data files of the CI run, on the schematic.
+The core is drawn by `layout/olexa_core.py` (klayout.db) and signed off by its own configuration, which runs DRC in KLayout and Magic, LVS by netgen and capacitance extraction, and the replica loop's phase margin on the extracted core at tt, ss_hot and ff_cold.
+
+@@CORETABLE@@
+
+The four detector devices are split into 5 um fingers in two rows of common-centroid units with dummies at both ends, with their cascodes beside them. The two loads and the reference segments are one interdigitated array of identical segments, and the OTA input pair is interdigitated. The channel's configuration simulates Magic's extraction with each transistor's fingers joined into one device (`layout/merge_fingers.py`), which keeps every wiring capacitor and runs 2.5 times faster.
+
+![Drawn core](olexa_core_layout.png)
+
+## 8. Curves
+
+The curves below are drawn by `doc/plots.py` from the data files of the CI run, on the extracted core.
 
 ![PRBS7 at tt](link_tt.png)
 
 ![Trim search and test ramp at tt](trim_tt.png)
 
-![Replica loop gain at the four corners](loop_gain.png)
+![Replica loop gain at the five corners](loop_gain.png)
 
-![Centre tap after enable at the four corners](startup.png)
+![Centre tap after enable at the five corners](startup.png)
 
-## 7. Limitations
+## 9. Limitations
 
-- No layout is drawn; every figure is from the schematic with estimated wire loads.
-- The real-number model and the logic's OpenROAD flow are not built, so the model agreement and slack rows are open.
-- dp with no carrier falls to 0.90 V at ss_hot, below the 1.0 V target of the plan; the baseband input keeps about 50 mV above its need with the carrier on.
-- The trim holds the code found at enable. Ten mismatch seeds of the trim bench at tt and 1.8 V, run at -40 C and at 125 C (`make trim MISMATCH=1 SEED=1..10` at each temperature, outside CI), moved the offset before trim by -4.4 to +10.9 mV, up to 5 DAC steps, so a part trimmed cold and run hot can lose most of the 12 mV default threshold. Re-enable after a large temperature change; a bench that trims at one temperature and receives at another is not built.
+- The trim drift rows are open: a part trimmed at one end of the range can carry up to about 7 mV of residual offset to the other end (section 6.2). Re-enable after a large temperature change.
+- At threshold code 4 the distortion is over 1.5 ns at ss_cold and ff_cold_rhigh (section 5); codes 6 and 8 hold at every corner.
+- The real-number model and the logic's OpenROAD flow are not built, so the model agreement and slack rows are open, and `make sweep` is not built.
+- Current-factor mismatch is not modelled by the kit for nfet_01v8 (section 6.2).
+- dp with no carrier falls to about 0.9 V at ss_hot, below the 1.0 V target of the plan; the baseband input keeps about 50 mV above its need with the carrier on.
