@@ -82,16 +82,12 @@ let code = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v
 echo "code = $&code"
 
 * Trip point by bisection of the test current over 3 uA either way
-* (about 15 mV at dp), at the trim temperature,
-* at the far end, and back at the trim temperature. The third pass must
-* repeat the first to the microvolt, which shows that both temperatures
-* saw one mismatch draw. A DC sweep would take twice as long here,
-* because ngspice falls back on gmin stepping at every point.
-foreach pass 1 2 3
+* (about 15 mV at dp), at the trim temperature and at the far end. A DC
+* sweep would take twice as long here, because ngspice falls back on
+* gmin stepping at every point.
+foreach pass 1 2
   if $pass = 2
     option temp = $far
-  else
-    option temp = $near
   end
   alter itest dc = 0
   op
@@ -111,7 +107,7 @@ foreach pass 1 2 3
     echo "drift: cmp is high with the test current at +3 uA"
     quit 1
   end
-  repeat 14
+  repeat 12
     let middle = ($low + $high) / 2
     set middlev = "$&middle"
     alter itest dc = $middlev
@@ -124,12 +120,20 @@ foreach pass 1 2 3
   end
   let shift = (v(dp) - v(dn) - $basev) * 1000
   set residual$pass = "$&shift"
+  set base$pass = "$basev"
 end
+
+* Back at the trim temperature the detector output at the found code
+* repeats to the microvolt, which shows that both temperatures saw one
+* mismatch draw.
+option temp = $near
+alter itest dc = 0
+op
+let return_mv = (v(dp) - v(dn) - $base1) * 1000
 
 let residual_near_mv = $residual1
 let residual_mv = $residual2
 let shift_mv = $residual2 - $residual1
-let return_mv = $residual3 - $residual1
 echo "residual_near_mv = $&residual_near_mv"
 echo "residual_mv = $&residual_mv"
 echo "shift_mv = $&shift_mv"

@@ -58,7 +58,7 @@ rsrc    cars  pp    50
 xcoup   pp 0 gp gn ct coupler
 
 * Breakpoints every 20 ps from the carrier start hold the step there,
-* while the time before it runs at 200 ps. Gear, because trapezoidal
+* while the time before it runs at 500 ps. Gear, because trapezoidal
 * integration rings on the tightly coupled secondary halves.
 vtick   tick  0     pulse(0 1 1225n 20p 20p 0 40p)
 rtick   tick  0     1k
@@ -103,7 +103,7 @@ save v(vdd) v(en) v(env) v(dout) v(gp) v(gn) i(vdd) v(ready) v(dp) v(xrx.dn) v(c
 + v(xrx.xcore.tapr) v(xrx.cmp)
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 + v(half) v(tcode0) v(tcode1) v(tcode2) v(tcode3)
-tran 20p 2520n 0 200p
+tran 20p 2520n 0 500p
 
 * operating levels before the carrier
 meas tran dp_v      find v(dp) at=1200n

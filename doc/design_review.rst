@@ -184,11 +184,19 @@ configuration and run on the extracted core in CI.
        pair's gates against the replica's, so it follows gm times R_L as a
        threshold-voltage offset does. PMOS units into ctr return the sink
        current, so the OTA output current does not change with the code.
-       The step is @@LSB@@. The seed-1 case on the final design (held-code
-       link bench, ``bench/link_held.sp``, outside CI): @@SEED1@@
+       The step is @@LSB@@. The seed-1 case on the final design
+       (``make trim MISMATCH=1 SEED=1`` and the held-code link bench
+       ``bench/link_held.sp`` at tt and 1.8 V, schematic, outside CI) now
+       finds code 37 at -40 C and 38 at 125 C. The 125 C code held at
+       -40 C gives 0 errors, 1.03 ns rising and 1.58 ns falling delay and
+       0.55 ns of distortion (own trim 0.75 ns); the -40 C code held at
+       125 C gives 0 errors, 1.26 and 1.61 ns and 0.36 ns (own trim
+       0.15 ns).
      - trim_drift_cold, trim_drift_hot (drift bench, 20 samples); the link
        at threshold codes 4 and 8 at every corner; trim.lsb_mv at every
-       corner and sample. @@D1COVER@@
+       corner and sample. The drift rows are open after four recorded
+       attempts (doc/notes, trim drift): the baseband pairs' offset is
+       flat but is trimmed mostly by the gate share.
    * - D2
      - The kit's mismatch gives nfet_01v8 a threshold-voltage term only, so
        current-factor mismatch is absent from every sample.
@@ -196,7 +204,9 @@ configuration and run on the extracted core in CI.
      - Stated in the datasheet. The drift bench prints the shift of the
        residual between the two temperatures (drift.shift_mv) for each
        sample; its value without mismatch is the common drift of the path
-       (@@COMMON@@).
+       (1.9 mV at tt, 1.0 mV at ss_cold, 7.2 mV at ff_cold and 5.0 mV at
+       ff_cold_rhigh from -40 C to 125 C, design run outside CI; the ff
+       figure is not traced yet).
      - Datasheet, drift bench.
    * - D3
      - At ff, -40 C, 1.98 V with res and cap high the first cut gave 22

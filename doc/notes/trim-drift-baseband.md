@@ -14,3 +14,6 @@
 | 4 | both baseband pairs at four times the area, what-if | -2.7 to +4.6 | 1 |
 
 **Fix.** None built. Attempt 4 nearly holds the row but adds about 30 fF to dp, and the link at ff_cold_rhigh then gave 1.63 ns of distortion at the default threshold, over the specification's 1.5 ns. Holding both needs a baseband input whose offset is trimmed on its own or does not load dp (a source follower or a cascoded pair of large area); the rows stay open with their best figures.
+
+The drift bench without mismatch gives the path's common drift, the shift of the residual from -40 C to 125 C at the same code: 1.9 mV at tt, 1.0 mV at ss_cold, 7.2 mV at ff_cold and 5.0 mV at ff_cold_rhigh (design run of the built design on the extracted core, outside CI). The ff figure is not traced yet. Steering switches of 0.5 um length in place of 0.15 um left it unchanged, so off-state leakage into dp and ct is not the cause, and the detector output at midscale moves by only 0.4 mV over the range at ff; the slicer's own offset referred through the baseband gain, which falls by about a third from -40 C to 125 C, is the next suspect.
+
