@@ -107,7 +107,7 @@ foreach pass 1 2
     echo "drift: cmp is high with the test current at +3 uA"
     quit 1
   end
-  repeat 12
+  repeat 11
     let middle = ($low + $high) / 2
     set middlev = "$&middle"
     alter itest dc = $middlev

@@ -36,7 +36,7 @@ xcoup   pp 0 gp gn ct coupler
 * Breakpoints every 20 ps from the carrier start hold the step there,
 * while the trim before it runs at 500 ps. Gear, because trapezoidal
 * integration rings on the tightly coupled secondary halves.
-vtick   tick  0     pulse(0 1 1225n 20p 20p 0 40p)
+vtick   tick  0     pulse(0 1 1225n 25p 25p 0 50p)
 rtick   tick  0     1k
 
 * ======================================================================
@@ -73,7 +73,7 @@ save v(vdd) v(en) v(env) v(dout) v(gp) v(gn) i(vdd) v(ready) v(dp) v(xrx.dn) v(c
 * cause inside ngspice was not found.
 save v(xrx.code0) v(xrx.code1) v(xrx.code2) v(xrx.code3) v(xrx.code4) v(xrx.code5)
 + v(xrx.half) v(xrx.tcode0) v(xrx.tcode1) v(xrx.tcode2) v(xrx.tcode3)
-tran 20p 2520n 0 500p
+tran 25p 2520n 0 500p
 
 * operating levels before the carrier
 meas tran dp_v      find v(dp) at=1200n

@@ -27,9 +27,10 @@ xcoup   pp 0 gp gn ct coupler
 * ======================================================================
 * Test current into dp
 * ======================================================================
-* In nominal DAC steps (0.41 uA, 2.0 mV on R_L in parallel with the
-* divider): -4 to +4 and back, 50 mV/us, slow against every pole.
-vsteps  steps 0     pwl(0 0 1250n 0 1300n -4 1700n 4 2100n -4)
+* In nominal DAC steps (0.41 uA, about 1.9 mV at dp): -4 to +4 and back
+* at about 80 mV/us. The residual is the mean of the two trips, so the
+* slicer's delay cancels.
+vsteps  steps 0     pwl(0 0 1250n 0 1300n -4 1500n 4 1700n -4)
 bitest  0     dp    i = v(steps) * 0.41u
 
 * ======================================================================
@@ -43,7 +44,7 @@ set num_threads=1
 save v(vdd) v(en) v(dp) v(xrx.dn) v(xrx.cmp) v(steps) v(ready) v(xrx.half)
 + v(xrx.code0) v(xrx.code1) v(xrx.code2) v(xrx.code3) v(xrx.code4) v(xrx.code5)
 + v(xrx.tcode0) v(xrx.tcode1) v(xrx.tcode2) v(xrx.tcode3)
-tran 1n 2150n 0 1n
+tran 1n 1750n 0 1n
 
 let dn    = v(xrx.dn)
 let cmp   = v(xrx.cmp)
