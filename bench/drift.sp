@@ -52,7 +52,7 @@ vtcode1 tcode1 0    0
 vtcode2 tcode2 0    0
 vtcode3 tcode3 0    0
 
-* test current into dp, swept to find the trip point
+* test current into dp, bisected to find the trip point
 itest   0     dp    dc 0
 
 .control

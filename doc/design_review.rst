@@ -184,7 +184,7 @@ configuration and run on the extracted core in CI.
        pair's gates against the replica's, so it follows gm times R_L as a
        threshold-voltage offset does. PMOS units into ctr return the sink
        current, so the OTA output current does not change with the code.
-       The step is @@LSB@@. The seed-1 case on the final design
+       The step is 1.75 to 2.62 mV over the four trimmed corners and 80 samples (CI run of 2026-12-21). The seed-1 case on the final design
        (``make trim MISMATCH=1 SEED=1`` and the held-code link bench
        ``bench/link_held.sp`` at tt and 1.8 V, schematic, outside CI) now
        finds code 37 at -40 C and 38 at 125 C. The 125 C code held at
@@ -216,7 +216,7 @@ configuration and run on the extracted core in CI.
      - ff_cold_rhigh is a fifth corner of the channel's configuration. On
        the extracted core it first gave 1.66 ns of distortion at the
        default threshold; removing the dp divider's MIM pair and halving
-       the centre-tap resistor brought it to @@FFRH@@.
+       the centre-tap resistor brought it to 1.32 ns at the default threshold in the CI run of 2026-12-21.
      - Every row of the channel's configuration at ff_cold_rhigh.
    * - D4
      - Distortion rises steeply as the threshold nears the idle level and

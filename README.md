@@ -14,11 +14,42 @@ The envelope detector is an NMOS source-coupled pair near weak inversion with a 
 
 ## 1. Results
 
-The table lists every row of the specification and the project's own rows, from the CI run of @@CIDATE@@ (`.ci/run` on a fresh clone, `signoff run` on both configurations). Every transistor figure comes from the extracted core (`olexa_core`, drawn) with the other blocks as schematics with estimated wire loads and junction areas. The worst value over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_cold_rhigh) is given, and over 20 fixed-seed mismatch samples where the row asks for them. CI took @@WALL@@ of wall time and @@CPU@@ of CPU time on 8 cores.
+The table lists every row of the specification and the project's own rows, from the CI run of 2026-12-21 (`.ci/run` on a fresh clone, `signoff run` on both configurations). Every transistor figure comes from the extracted core (`olexa_core`, drawn) with the other blocks as schematics with estimated wire loads and junction areas. The worst value over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_cold_rhigh) is given, and over 20 fixed-seed mismatch samples where the row asks for them. Sign-off's own table marks these rows "on the schematic" because the other blocks stay schematics; each run's `cells.spice` holds the core's extraction. CI took 21 min 14 s of wall time and 153 min of CPU time on 8 cores.
 
-@@RESULTS@@
+The table below gives each row's worst figure and its status.
 
-The open items, with their reasons and best figures, are in `signoff/pending`: the real-number model, the logic's OpenROAD flow, the temperature sweep, the circuit fault that moves a model figure, the two trim drift rows and the distortion at threshold code 4 at two corners. The datasheet is `doc/datasheet.md`, the review record `doc/design_review.rst`, and each design failure met so far has a note in `doc/notes/`.
+| row | figure | worst | limit | status |
+|---|---|---|---|---|
+| link_tt | bit errors, tt | 0 | 0 | met, extracted core |
+| link_errors | bit errors | 0 | 0 | met, extracted core |
+| link_input | carrier at the gates (mV peak) | 49.81 to 49.92 | 47 to 50 | met, extracted core |
+| tpd_rise | delay, output rising (ns) | 1.78 (ss_hot) | 5 | met, extracted core |
+| tpd_fall | delay, output falling (ns) | 2.26 (ss_cold) | 5 | met, extracted core |
+| pwd | pulse-width distortion (ns) | 1.32 (ff_cold_rhigh) | 1.5 | met, extracted core |
+| offset_residual | residual after trim (mV) | -0.91 to 1.44 | ±2 | met, extracted core |
+| offset_before_trim | main minus replica (mV) | -33.4 to 23.9 | ±50 | met, extracted core |
+| trim_cycles | enable to ready (cycles) | 59 | 64 | met, RTL |
+| loop_phase_margin | replica loop (degrees) | 76.3 (ss_cold) | ≥ 50 | met, extracted core |
+| dac_reference_phase_margin | DAC reference loop (degrees) | 78.9 (ss_hot) | ≥ 50 | met, schematic |
+| loop_settling | enable to ct within 1% (ns) | 197 | 300 | met, extracted core |
+| supply_current | tt, 100 Mb/s (mA) | 1.08 | 3 | met, extracted core |
+| model_delay | model against transistors (%) | none | 15 | pending: model not built |
+| logic_bench | failed checks | 0 | 0 | met, RTL |
+| logic_reset | unknown outputs after reset | 0 | 0 | met, RTL |
+| flow_setup | setup slack (ns) | none | ≥ 0 | pending: flow not built |
+| flow_hold | hold slack (ns) | none | ≥ 0 | pending: flow not built |
+| flow_violations | routing violations | none | 0 | pending: flow not built |
+| stretch_35mv | bit errors at 35 mV (stretch) | 0 | 0 | met, extracted core |
+| stretch_200mbps | model at 200 Mb/s (stretch) | none | 0 | not measured: model not built |
+| link_offset_extremes | bit errors with ±50 mV offset at dp, tt | 0 | 0 | met, extracted core |
+| link_drifted_errors | bit errors at threshold codes 4 and 8 | 0 | 0 | met, extracted core |
+| link_drifted_tpd_rise | rising delay at codes 4 and 8 (ns) | 2.06 (ss_hot) | 5 | met, extracted core |
+| link_drifted_tpd_fall | falling delay at codes 4 and 8 (ns) | 2.71 (ss_cold) | 5 | met, extracted core |
+| link_drifted_pwd | distortion at codes 4 and 8 (ns) | 1.92 (ff_cold_rhigh) | 1.5 | pending: code 4 at ss_cold and ff_cold_rhigh |
+| trim_drift_cold | residual at 125 C after a trim at ss_cold (mV) | -3.10 to 7.18 | ±4 | pending: baseband offset drift |
+| trim_drift_hot | residual at -40 C after a trim at ss_hot (mV) | -10.93 to 5.77 | ±4 | pending: baseband offset drift |
+
+The channel's configuration ended SIGNOFF OPEN and the core's own configuration SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, the loop row met on Magic's extraction, the planted layout fault caught). The open items, with their reasons and best figures, are in `signoff/pending`: the real-number model, the logic's OpenROAD flow, the temperature sweep, the circuit fault that moves a model figure, the two trim drift rows and the distortion at threshold code 4 at two corners. The datasheet is `doc/datasheet.md`, the review record `doc/design_review.rst`, and each design failure met so far has a note in `doc/notes/`.
 
 ## 2. Use
 
