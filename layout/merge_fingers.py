@@ -53,7 +53,9 @@ def merge(text):
     devices = {}
     others = []
     for number, line in enumerate(lines, 1):
-        if line.startswith("X") and FET.search(line.split()[5] if len(line.split()) > 5 else ""):
+        fields = line.split()
+        model = fields[5] if line.startswith("X") and len(fields) > 5 else ""
+        if FET.match(model):
             fet = parse_fet(line, number)
             key = (fet["model"], fet["gate"], fet["bulk"], frozenset((fet["drain"], fet["source"])),
                    round(fet["l"], 6))
@@ -69,7 +71,7 @@ def merge(text):
             group["as"] += fet["as"] if same else fet["ad"]
             group["pd"] += fet["pd"] if same else fet["ps"]
             group["ps"] += fet["ps"] if same else fet["pd"]
-        elif line.startswith("X") and len(line.split()) > 5 and "fet" in line.split()[5]:
+        elif "fet" in model:
             raise NetlistError(f"line {number}: transistor of an unknown model: {line}")
         else:
             others.append(line)
