@@ -89,7 +89,7 @@ layout:
 	$(KLAYOUT_PYTHON) layout/olexa_core.py
 	signoff run signoff/olexa_core.toml
 
-$(CORE_GDS): layout/olexa_core.py
+$(CORE_GDS): layout/olexa_core.py layout/primitives.py
 	$(KLAYOUT_PYTHON) layout/olexa_core.py
 
 # The channel's benches simulate Magic's extraction with each transistor's

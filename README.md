@@ -85,7 +85,7 @@ The project needs ngspice 45 with d_cosim and `ngspice vlnggen`, Verilator, Icar
 | folder | contents |
 |---|---|
 | `spice/` | one block a file: `olexa_core`, `olexa_bias`, `olexa_bb`, `olexa_slicer`, `olexa_buf`, the top level `olexa_rx`, the `coupler` model, and `olexa_trim` (the cosimulated sequencer with its bridges) |
-| `layout/` | the core's klayout.db drawing script and the finger merge of its extraction |
+| `layout/` | the core's klayout.db drawing script, the device primitives shared by the drawn blocks, and the finger merge of its extraction |
 | `rtl/` | the trim sequencer and its d_cosim wrapper |
 | `model/` | the real-number SystemVerilog model of the channel, one block a file |
 | `flow/` | the sequencer's OpenROAD flow settings, constraints, hooks and report reader |
