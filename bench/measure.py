@@ -427,6 +427,80 @@ def measure_settle(table, args):
 
 
 # ======================================================================
+# cmti  upsets, hold time and gate excursion under a ground step
+# ======================================================================
+
+STEP_BAND = 1 * MV
+UPSET_WINDOW = 200 * NS
+
+
+def first_time(time, distance, inside):
+    """Interpolated time at which distance first falls within the step
+    band (inside) or first leaves it, or None."""
+    past = distance <= STEP_BAND if inside else distance > STEP_BAND
+    found = np.flatnonzero(past)
+    if not found.size:
+        return None
+    index = found[0]
+    if index == 0:
+        return time[0]
+    before, after = distance[index - 1], distance[index]
+    fraction = (STEP_BAND - before) / (after - before)
+    return time[index - 1] + fraction * (time[index] - time[index - 1])
+
+
+def high_time(time, signal, start):
+    """Time that signal spends above 0 from start to the record's end."""
+    rises, falls = crossings(time, signal, 0.0)
+    points = np.unique(np.concatenate(([start], time[time > start],
+                                       rises[rises > start], falls[falls > start])))
+    middles = (points[1:] + points[:-1]) / 2
+    return float(np.sum(np.diff(points)[np.interp(middles, time, signal) > 0]))
+
+
+def measure_cmti(table, args):
+    report = Report()
+    time = table.column("time")
+    ground = table.column("gnd_tx")
+    dout = table.column("dout")
+    ready = table.column("ready")
+    hold = table.column("hold")
+    gates = [table.column(name) for name in ("gp", "gn", "ct")]
+    vdd = table.column("vdd")
+
+    # step edges
+    start = first_time(time, np.abs(ground - ground[0]), inside=False)
+    if start is None:
+        raise InputError(f"{table.path}: gnd_tx never moves by more than 1 mV")
+    moving = time >= start
+    end = first_time(time[moving], np.abs(ground[moving] - ground[-1]), inside=True)
+    end = max(end, start)
+    window_end = end + UPSET_WINDOW
+    if time[-1] < window_end:
+        raise InputError(f"{table.path}: record too short, it ends at {time[-1] / NS:.3f} ns "
+                         f"before {window_end / NS:.3f} ns, 200 ns after the step")
+
+    # output upsets
+    # A fall of ready after its first rise counts as one upset wherever
+    # it lies, inside the window or not.
+    rises, falls = crossings(time, dout - vdd / 2, 0.0)
+    edges = np.concatenate((rises, falls))
+    upsets = int(np.count_nonzero((edges >= start) & (edges <= window_end)))
+    ready_high = logic_high(ready, vdd)
+    if ready_high.any():
+        first_high = np.flatnonzero(ready_high)[0]
+        report.add("upsets", upsets + int(not ready_high[first_high:].all()))
+    else:
+        report.miss("upsets", "ready never rises")
+
+    # hold and gate excursion after the step
+    report.add("hold_ns", high_time(time, hold - vdd / 2, start) / NS)
+    excess = [np.maximum(gate[moving] - vdd[moving], -gate[moving]) for gate in gates]
+    report.add("gate_over_v", max(float(np.max(excess)), 0.0))
+    return report
+
+
+# ======================================================================
 # Command line
 # ======================================================================
 
@@ -463,6 +537,10 @@ def build_parser():
     settle = commands.add_parser("settle", help="settling time of ct")
     settle.add_argument("file")
     settle.set_defaults(measure=measure_settle)
+
+    cmti = commands.add_parser("cmti", help="upsets, hold time, gate excursion under a ground step")
+    cmti.add_argument("file")
+    cmti.set_defaults(measure=measure_cmti)
     return parser
 
 

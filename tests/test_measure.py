@@ -519,10 +519,142 @@ def test_settle_small_final_value(tmp_path):
 
 
 # ======================================================================
+# cmti
+# ======================================================================
+
+STEP_NS = 300.0
+READY_NS = 100.0
+QUIET_V = 0.6
+
+
+def pulse(when_ns, peak, width_ns=1.0, base=QUIET_V):
+    return [((when_ns - width_ns) * NS, base), (when_ns * NS, peak), ((when_ns + width_ns) * NS, base)]
+
+
+def level_pwl(base, events):
+    return [(0.0, base)] + sorted(point for event in events for point in event)
+
+
+def cmti_record(path, amplitude=1000.0, ramp_ns=10.0, after_ns=220.0, dout_ns=None,
+                ready_fall_ns=None, hold_ns=(), gp=(), gn=(), ct=(), vdd=VDD, drop=None):
+    """Write a cmti record around a linear ramp of gnd_tx. Times given
+    as offsets are from the ramp's end; hold_ns lists (start, stop)
+    pulses in absolute ns, gp, gn and ct lists pulse() events."""
+    end_ns = STEP_NS + ramp_ns
+    if dout_ns is None:
+        dout_ns = [STEP_NS - 5.0, STEP_NS + 3.0, end_ns + 195.0, end_ns + 205.0]
+    dout_edges = [(when * NS, index % 2 == 0) for index, when in enumerate(dout_ns)]
+    ready_edges = [(READY_NS * NS, True)]
+    if ready_fall_ns is not None:
+        ready_edges.append(((end_ns + ready_fall_ns) * NS, False))
+    hold_edges = [(when * NS, rising) for pair in hold_ns for when, rising in zip(pair, (True, False))]
+
+    stop = (end_ns + after_ns) * NS
+    waves = {
+        "v(gnd_tx)": [(0.0, 0.0), (STEP_NS * NS, 0.0), (end_ns * NS, amplitude)],
+        "v(dout)":   logic_pwl(dout_edges, 0.1 * NS, high=vdd),
+        "v(ready)":  logic_pwl(ready_edges, 0.1 * NS, high=vdd),
+        "hold":      logic_pwl(hold_edges, 0.1 * NS, high=vdd),
+        "v(gp)":     level_pwl(QUIET_V, gp),
+        "v(gn)":     level_pwl(QUIET_V, gn),
+        "v(ct)":     level_pwl(QUIET_V, ct),
+    }
+    time = time_grid(stop, 0.5 * NS, [when for points in waves.values() for when, _ in points])
+    table = {"time": time, **{name: evaluate(points, time) for name, points in waves.items()},
+             "v(vdd)": np.full_like(time, vdd)}
+    if drop:
+        del table[drop]
+    return write_table(path, table)
+
+
+@pytest.mark.parametrize("amplitude, ramp_ns", [(1000.0, 10.0), (-1000.0, 10.0),
+                                                (1.0, 100.0), (-1.0, 100.0)])
+@pytest.mark.parametrize("ready_fall_ns, upsets", [(None, 2), (210.0, 3)])
+def test_cmti_upsets(tmp_path, amplitude, ramp_ns, ready_fall_ns, upsets):
+    # dout crosses at 5 ns before the ramp (outside), 3 ns into it, 195 ns
+    # after its end (both inside) and 205 ns after its end (outside)
+    path = cmti_record(tmp_path / "cmti.dat", amplitude, ramp_ns, ready_fall_ns=ready_fall_ns)
+    code, figures, stderr = run_measure("cmti", path)
+    assert code == 0, stderr
+    assert figures == {"upsets": upsets, "hold_ns": 0, "gate_over_v": 0}
+
+
+def test_cmti_edges_at_window_ends(tmp_path):
+    # 1 mV of a 1 V ramp over 100 ns is 0.1 ns, so these edges sit 0.05 ns
+    # outside the window at each end
+    dout_ns = [STEP_NS + 0.05, STEP_NS + 99.9 + 200.05]
+    path = cmti_record(tmp_path / "cmti.dat", 1.0, 100.0, dout_ns=dout_ns)
+    assert run_measure("cmti", path)[1]["upsets"] == 0
+    dout_ns = [STEP_NS + 0.15, STEP_NS + 99.9 + 199.95]
+    path = cmti_record(tmp_path / "cmti.dat", 1.0, 100.0, dout_ns=dout_ns)
+    assert run_measure("cmti", path)[1]["upsets"] == 2
+
+
+def test_cmti_hold_time(tmp_path):
+    # before the step (ignored), across its start (5 ns counted), after it (37.5 ns)
+    hold_ns = [(200.0, 220.0), (STEP_NS - 10.0, STEP_NS + 5.0), (STEP_NS + 20.0, STEP_NS + 57.5)]
+    code, figures, stderr = run_measure("cmti", cmti_record(tmp_path / "cmti.dat", hold_ns=hold_ns))
+    assert code == 0, stderr
+    assert figures["hold_ns"] == pytest.approx(42.5, abs=0.01)
+
+
+@pytest.mark.parametrize("vdd, over, under", [(VDD, 0.3, 0.5), (1.62, 0.6, 0.2)])
+@pytest.mark.parametrize("gp_first", [True, False])
+def test_cmti_gate_excursion(tmp_path, vdd, over, under, gp_first):
+    # gn's larger dip comes before the step and is ignored
+    gp_ns, ct_ns = (320.0, 400.0) if gp_first else (400.0, 320.0)
+    path = cmti_record(tmp_path / "cmti.dat", vdd=vdd, gp=[pulse(gp_ns, vdd + over)],
+                       gn=[pulse(150.0, -0.9)], ct=[pulse(ct_ns, -under)])
+    code, figures, stderr = run_measure("cmti", path)
+    assert code == 0, stderr
+    assert figures["gate_over_v"] == pytest.approx(max(over, under), abs=1e-6)
+
+
+def test_cmti_ready_never_rises(tmp_path):
+    path = cmti_record(tmp_path / "cmti.dat")
+    text = path.read_text().splitlines()
+    column = text[0].split().index("v(ready)")
+    rows = [" ".join(fields[:column] + ["0"] + fields[column + 1:])
+            for fields in (line.split() for line in text[1:])]
+    path.write_text("\n".join([text[0]] + rows) + "\n")
+    code, figures, stderr = run_measure("cmti", path)
+    assert code == 1 and "upsets" not in figures and "ready" in stderr
+    assert set(figures) == {"hold_ns", "gate_over_v"}
+
+
+def test_cmti_ground_still(tmp_path):
+    code, figures, stderr = run_measure("cmti", cmti_record(tmp_path / "cmti.dat", amplitude=0.0009))
+    assert code == 2 and not figures and "gnd_tx" in stderr
+
+
+@pytest.mark.parametrize("amplitude", [1000.0, -1000.0])
+def test_cmti_record_too_short(tmp_path, amplitude):
+    path = cmti_record(tmp_path / "cmti.dat", amplitude, after_ns=150.0, dout_ns=[])
+    code, figures, stderr = run_measure("cmti", path)
+    assert code == 2 and not figures and "too short" in stderr
+
+
+@pytest.mark.parametrize("column", ["gnd_tx", "dout", "ready", "hold", "gp", "gn", "ct", "vdd"])
+def test_cmti_missing_column(tmp_path, column):
+    header = column if column == "hold" else f"v({column})"
+    code, figures, stderr = run_measure("cmti", cmti_record(tmp_path / "cmti.dat", drop=header))
+    assert code == 2 and not figures and f"no column {column}" in stderr
+
+
+def test_cmti_garbled_line(tmp_path):
+    path = cmti_record(tmp_path / "cmti.dat")
+    lines = path.read_text().splitlines()
+    lines[700] = lines[700].replace("e-07", "e-0.7", 1)
+    path.write_text("\n".join(lines) + "\n")
+    code, figures, stderr = run_measure("cmti", path)
+    assert code == 2 and not figures and "line 701" in stderr
+
+
+# ======================================================================
 # Bad input
 # ======================================================================
 
-COMMANDS = ["link", "trim", "tian", "settle"]
+COMMANDS = ["link", "trim", "tian", "settle", "cmti"]
 
 
 @pytest.mark.parametrize("command", COMMANDS)
