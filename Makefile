@@ -20,7 +20,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS   := tt ss ff sf fs
 
 .PHONY: all cosim check-corner check-model-corner sim trim loop startup dacref noise logic test unit signoff \
-        layout model sweep flow clean
+        layout model cmti sweep flow clean
 
 all: cosim
 
@@ -130,12 +130,24 @@ MODEL_CORNER_ff := ff_cold
 
 check-model-corner:
 	@case " tt ss ff " in *" $(CORNER) "*) ;; \
-	  *) echo "make model: no corner '$(CORNER)'; the model runs at tt, ss (resistors" \
+	  *) echo "make: no corner '$(CORNER)'; the model and cmti runs take tt, ss (resistors" \
 	       "and capacitors high) or ff (low)" >&2; exit 2;; esac
 
 model: check-model-corner cosim $(CORE_NET)
 	signoff sim signoff/olexa.toml model --corner $(MODEL_CORNER_$(CORNER)) \
 	  --at temp=$(TEMP) --at vdd=$(VDD) --out build/model/$(CORNER)_$(TEMP)C_$(VDD)V
+
+# ======================================================================
+# Common-mode transient immunity
+# ======================================================================
+
+# The four searches (output low and high, each step sign) run at once,
+# each one run at a time, at the model's corner of CORNER.
+CMTI_JOBS ?= 4
+
+cmti: check-model-corner cosim $(CORE_NET)
+	$(PYTHON) bench/cmti_search.py --corner $(MODEL_CORNER_$(CORNER)) --temp $(TEMP) --vdd $(VDD) \
+	  -j $(CMTI_JOBS)
 
 clean:
 	rm -rf build

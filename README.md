@@ -66,15 +66,16 @@ make test                                # the CI check: build, unit tests, sign
 
 `make sim` also takes `RES` and `CAP` (low, typical, high), `SEED`, and `MISMATCH=1` for a mismatch sample; a process corner other than tt, ss, ff, sf or fs stops with the list of corners. These design runs use the schematics of every block, the core included. `make trim` runs the trim bench the same way and prints the found code, the DAC step and the residual offset, with the sequencer cosimulated through ngspice's d_cosim and Verilator. `make logic` runs the sequencer's self-checking bench around the real-number model in Icarus, and `make noise` gives the detector-output noise estimate from a `.noise` run. `make layout` draws the core into `build/gds/olexa_core.gds` and runs its sign-off (DRC, LVS, extraction and the loop row on the extracted core).
 
-Three targets run on the extracted core through the sign-off command's design mode:
+Four targets run on the extracted core through the sign-off command's design mode:
 
 ```
 make model CORNER=ss TEMP=125 VDD=1.62   # block runs, 16 bits on transistors, the model; prints its figures
+make cmti CORNER=ss TEMP=125 VDD=1.62    # highest ground slew without an upset, output low and high, each sign
 make flow                                # the sequencer through the OpenROAD flow, prints slack and violations
 make sweep                               # temperature and carrier amplitude sweeps into doc/sweep/ (about 2 CPU-hours)
 ```
 
-`make model` takes tt, ss (resistors and capacitors high) or ff (low) and stops with that list for any other corner. `make sweep` takes `SWEEP_JOBS` (default: every core) and records a failed point in its row. A trim code held from another temperature is run with `python3 bench/sim.py link_held --temp -40 --mismatch --seed 1 --param hold=38` (the held-code link bench), and `signoff sim signoff/olexa.toml drift --corner ss_cold` runs the drift bench.
+`make model` and `make cmti` take tt, ss (resistors and capacitors high) or ff (low) and stop with that list for any other corner. `make cmti` bisects each curve in seven steps on a log scale from 0.01 to 500 kV/us and runs its four curves at once (`CMTI_JOBS`). `make sweep` takes `SWEEP_JOBS` (default: every core) and records a failed point in its row. A trim code held from another temperature is run with `python3 bench/sim.py link_held --temp -40 --mismatch --seed 1 --param hold=38` (the held-code link bench), and `signoff sim signoff/olexa.toml drift --corner ss_cold` runs the drift bench.
 
 ## 3. Tools
 
