@@ -9,6 +9,7 @@ RES    ?= typical
 CAP    ?= typical
 SEED   ?= 1
 MISMATCH ?= 0
+SCHEMATIC ?= 0
 
 PYTHON    ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -48,16 +49,20 @@ $(COSIM_DIR)/olexa_trim_logic.spice: $(COSIM_DIR)/olexa_trim.so
 # ======================================================================
 
 CORNER_ARGS = --process $(CORNER) --temp $(TEMP) --vdd $(VDD) --res $(RES) --cap $(CAP) --seed $(SEED) \
-              $(if $(filter 1,$(MISMATCH)),--mismatch)
+              $(if $(filter 1,$(MISMATCH)),--mismatch) $(if $(filter 1,$(SCHEMATIC)),--schematic)
+
+# sim.py takes the extracted core whenever it has been built, and the
+# link and trim runs build it first unless SCHEMATIC=1.
+SIM_CORE := $(if $(filter 1,$(SCHEMATIC)),,$(CORE_NET))
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "make: no process corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
-sim: check-corner cosim
+sim: check-corner cosim $(SIM_CORE)
 	$(PYTHON) bench/sim.py link $(CORNER_ARGS)
 
-trim: check-corner cosim
+trim: check-corner cosim $(SIM_CORE)
 	$(PYTHON) bench/sim.py trim $(CORNER_ARGS)
 
 loop startup dacref noise: check-corner

@@ -18,6 +18,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 RESCAP = ["low", "typical", "high"]
 CELLS = ["coupler", "olexa_core", "olexa_bias", "olexa_bb", "olexa_slicer", "olexa_buf"]
+CORE = "olexa_core"
+CORE_EXTRACTED = ROOT / "build" / "extracted" / "olexa_core_merged.spice"
 MEASURES = {"link": "link link.dat", "link_held": "link link.dat", "trim": "trim trim.dat",
             "loop": "tian loop.tian", "dacref": "tian dacref.tian",
             "startup": "settle startup.dat"}
@@ -55,6 +57,47 @@ def header(process, res, cap, temp, vdd, seed, mismatch):
     return lines
 
 
+# ======================================================================
+# Core netlist
+# ======================================================================
+
+
+def subckt_ports(path, name):
+    """Ports of subcircuit name in a netlist, continuation lines joined."""
+    lines = []
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name:
+            return [field.lower() for field in fields[2:] if "=" not in field]
+    return None
+
+
+def core_netlist(use_schematic, extracted=CORE_EXTRACTED, schematic=ROOT / "spice" / f"{CORE}.spice"):
+    """Core netlist to include and its kind. The extraction is used when
+    it exists, after a check of its ports against the schematic's."""
+    if use_schematic or not extracted.is_file():
+        return schematic, "schematic"
+    expected = subckt_ports(schematic, CORE)
+    found = subckt_ports(extracted, CORE)
+    if expected is None:
+        sys.exit(f"sim.py: {schematic} holds no .subckt {CORE}")
+    if found is None:
+        sys.exit(f"sim.py: {extracted} holds no .subckt {CORE}; rebuild it or use --schematic")
+    if found != expected:
+        sys.exit(f"sim.py: {extracted} has the ports {' '.join(found)}, the schematic "
+                 f"{' '.join(expected)}; rebuild it or use --schematic")
+    return extracted, "extracted"
+
+
+def shown(path):
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench")
@@ -65,6 +108,8 @@ def main():
     parser.add_argument("--cap", default="typical")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--mismatch", action="store_true")
+    parser.add_argument("--schematic", action="store_true",
+                        help=f"simulate the core's schematic even when {shown(CORE_EXTRACTED)} exists")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
                         help="override a .param of the deck (repeatable)")
     args = parser.parse_args()
@@ -85,16 +130,23 @@ def main():
             sys.exit(f"sim.py: --param takes NAME=VALUE, not '{setting}'")
         overrides.append((name, value))
 
+    core, kind = core_netlist(args.schematic)
+    missing = "" if kind == "extracted" or args.schematic else f", no {shown(CORE_EXTRACTED)}"
+    print(f"core netlist: {shown(core)} ({kind}{missing})", flush=True)
+
     tag = f"{args.bench}_{args.process}_{args.temp:g}C_{args.vdd:g}V_{args.res}_{args.cap}_s{args.seed}"
     if args.mismatch:
         tag += "_mm"
+    if kind == "schematic":
+        tag += "_sch"
     for name, value in overrides:
         tag += f"_{name}" + re.sub(r"[^A-Za-z0-9.+-]", "_", value)
     run = ROOT / "build" / "sim" / tag
     run.mkdir(parents=True, exist_ok=True)
 
     text = deck.read_text().replace("$ROOT", str(ROOT)).splitlines()
-    cells = [f".include {ROOT}/spice/{cell}.spice" for cell in CELLS]
+    cells = [f".include {core if cell == CORE else ROOT / 'spice' / f'{cell}.spice'}"
+             for cell in CELLS]
     lines = [text[0]] + header(args.process, args.res, args.cap, args.temp, args.vdd,
                                args.seed, args.mismatch) + cells + text[1:]
 

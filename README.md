@@ -64,7 +64,7 @@ make sim CORNER=ss TEMP=125 VDD=1.62     # one PRBS7 period at that corner, prin
 make test                                # the CI check: build, unit tests, signoff run on each configuration
 ```
 
-`make sim` also takes `RES` and `CAP` (low, typical, high), `SEED`, and `MISMATCH=1` for a mismatch sample; a process corner other than tt, ss, ff, sf or fs stops with the list of corners. These design runs use the schematics of every block, the core included. `make trim` runs the trim bench the same way and prints the found code, the DAC step and the residual offset, with the sequencer cosimulated through ngspice's d_cosim and Verilator. `make logic` runs the sequencer's self-checking bench around the real-number model in Icarus, and `make noise` gives the detector-output noise estimate from a `.noise` run. `make layout` draws the core into `build/gds/olexa_core.gds` and runs its sign-off (DRC, LVS, extraction and the loop row on the extracted core).
+`make sim` also takes `RES` and `CAP` (low, typical, high), `SEED`, and `MISMATCH=1` for a mismatch sample; a process corner other than tt, ss, ff, sf or fs stops with the list of corners. These design runs simulate the core's extraction (`build/extracted/olexa_core_merged.spice`, rebuilt first when the layout has changed) with the other blocks as schematics, and `SCHEMATIC=1` keeps the core's schematic. The first printed line names the core netlist, and a port list that differs from the schematic's stops the run. `make loop`, `make startup`, `make dacref` and `make noise` take the extraction when it has been built. `make trim` runs the trim bench the same way and prints the found code, the DAC step and the residual offset, with the sequencer cosimulated through ngspice's d_cosim and Verilator. `make logic` runs the sequencer's self-checking bench around the real-number model in Icarus, and `make noise` gives the detector-output noise estimate from a `.noise` run. `make layout` draws the core into `build/gds/olexa_core.gds` and runs its sign-off (DRC, LVS, extraction and the loop row on the extracted core).
 
 Four targets run on the extracted core through the sign-off command's design mode:
 
