@@ -9,6 +9,7 @@ RES    ?= typical
 CAP    ?= typical
 SEED   ?= 1
 MISMATCH ?= 0
+SCHEMATIC ?= 0
 
 PYTHON    ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -20,7 +21,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS   := tt ss ff sf fs
 
 .PHONY: all cosim check-corner check-model-corner sim trim loop startup dacref noise logic test unit signoff \
-        layout model sweep flow clean
+        layout model cmti sweep flow clean
 
 all: cosim
 
@@ -48,16 +49,20 @@ $(COSIM_DIR)/olexa_trim_logic.spice: $(COSIM_DIR)/olexa_trim.so
 # ======================================================================
 
 CORNER_ARGS = --process $(CORNER) --temp $(TEMP) --vdd $(VDD) --res $(RES) --cap $(CAP) --seed $(SEED) \
-              $(if $(filter 1,$(MISMATCH)),--mismatch)
+              $(if $(filter 1,$(MISMATCH)),--mismatch) $(if $(filter 1,$(SCHEMATIC)),--schematic)
+
+# sim.py takes the extracted core whenever it has been built, and the
+# link and trim runs build it first unless SCHEMATIC=1.
+SIM_CORE := $(if $(filter 1,$(SCHEMATIC)),,$(CORE_NET))
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "make: no process corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
-sim: check-corner cosim
+sim: check-corner cosim $(SIM_CORE)
 	$(PYTHON) bench/sim.py link $(CORNER_ARGS)
 
-trim: check-corner cosim
+trim: check-corner cosim $(SIM_CORE)
 	$(PYTHON) bench/sim.py trim $(CORNER_ARGS)
 
 loop startup dacref noise: check-corner
@@ -130,12 +135,24 @@ MODEL_CORNER_ff := ff_cold
 
 check-model-corner:
 	@case " tt ss ff " in *" $(CORNER) "*) ;; \
-	  *) echo "make model: no corner '$(CORNER)'; the model runs at tt, ss (resistors" \
+	  *) echo "make: no corner '$(CORNER)'; the model and cmti runs take tt, ss (resistors" \
 	       "and capacitors high) or ff (low)" >&2; exit 2;; esac
 
 model: check-model-corner cosim $(CORE_NET)
 	signoff sim signoff/olexa.toml model --corner $(MODEL_CORNER_$(CORNER)) \
 	  --at temp=$(TEMP) --at vdd=$(VDD) --out build/model/$(CORNER)_$(TEMP)C_$(VDD)V
+
+# ======================================================================
+# Common-mode transient immunity
+# ======================================================================
+
+# The four searches (output low and high, each step sign) run at once,
+# each one run at a time, at the model's corner of CORNER.
+CMTI_JOBS ?= 4
+
+cmti: check-model-corner cosim $(CORE_NET)
+	$(PYTHON) bench/cmti_search.py --corner $(MODEL_CORNER_$(CORNER)) --temp $(TEMP) --vdd $(VDD) \
+	  -j $(CMTI_JOBS)
 
 clean:
 	rm -rf build

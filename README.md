@@ -64,17 +64,18 @@ make sim CORNER=ss TEMP=125 VDD=1.62     # one PRBS7 period at that corner, prin
 make test                                # the CI check: build, unit tests, signoff run on each configuration
 ```
 
-`make sim` also takes `RES` and `CAP` (low, typical, high), `SEED`, and `MISMATCH=1` for a mismatch sample; a process corner other than tt, ss, ff, sf or fs stops with the list of corners. These design runs use the schematics of every block, the core included. `make trim` runs the trim bench the same way and prints the found code, the DAC step and the residual offset, with the sequencer cosimulated through ngspice's d_cosim and Verilator. `make logic` runs the sequencer's self-checking bench around the real-number model in Icarus, and `make noise` gives the detector-output noise estimate from a `.noise` run. `make layout` draws the core into `build/gds/olexa_core.gds` and runs its sign-off (DRC, LVS, extraction and the loop row on the extracted core).
+`make sim` also takes `RES` and `CAP` (low, typical, high), `SEED`, and `MISMATCH=1` for a mismatch sample; a process corner other than tt, ss, ff, sf or fs stops with the list of corners. These design runs simulate the core's extraction (`build/extracted/olexa_core_merged.spice`, rebuilt first when the layout has changed) with the other blocks as schematics, and `SCHEMATIC=1` keeps the core's schematic. The first printed line names the core netlist, and a port list that differs from the schematic's stops the run. `make loop`, `make startup`, `make dacref` and `make noise` take the extraction when it has been built. `make trim` runs the trim bench the same way and prints the found code, the DAC step and the residual offset, with the sequencer cosimulated through ngspice's d_cosim and Verilator. `make logic` runs the sequencer's self-checking bench around the real-number model in Icarus, and `make noise` gives the detector-output noise estimate from a `.noise` run. `make layout` draws the core into `build/gds/olexa_core.gds` and runs its sign-off (DRC, LVS, extraction and the loop row on the extracted core).
 
-Three targets run on the extracted core through the sign-off command's design mode:
+Four targets run on the extracted core through the sign-off command's design mode:
 
 ```
 make model CORNER=ss TEMP=125 VDD=1.62   # block runs, 16 bits on transistors, the model; prints its figures
+make cmti CORNER=ss TEMP=125 VDD=1.62    # highest ground slew without an upset, output low and high, each sign
 make flow                                # the sequencer through the OpenROAD flow, prints slack and violations
 make sweep                               # temperature and carrier amplitude sweeps into doc/sweep/ (about 2 CPU-hours)
 ```
 
-`make model` takes tt, ss (resistors and capacitors high) or ff (low) and stops with that list for any other corner. `make sweep` takes `SWEEP_JOBS` (default: every core) and records a failed point in its row. A trim code held from another temperature is run with `python3 bench/sim.py link_held --temp -40 --mismatch --seed 1 --param hold=38` (the held-code link bench), and `signoff sim signoff/olexa.toml drift --corner ss_cold` runs the drift bench.
+`make model` and `make cmti` take tt, ss (resistors and capacitors high) or ff (low) and stop with that list for any other corner. `make cmti` bisects each curve in seven steps on a log scale from 0.01 to 500 kV/us and runs its four curves at once (`CMTI_JOBS`). `make sweep` takes `SWEEP_JOBS` (default: every core) and records a failed point in its row. A trim code held from another temperature is run with `python3 bench/sim.py link_held --temp -40 --mismatch --seed 1 --param hold=38` (the held-code link bench), and `signoff sim signoff/olexa.toml drift --corner ss_cold` runs the drift bench.
 
 ## 3. Tools
 
@@ -89,7 +90,7 @@ The project needs ngspice 45 with d_cosim and `ngspice vlnggen`, Verilator, Icar
 | `rtl/` | the trim sequencer and its d_cosim wrapper |
 | `model/` | the real-number SystemVerilog model of the channel, one block a file |
 | `flow/` | the sequencer's OpenROAD flow settings, constraints, hooks and report reader |
-| `bench/` | ngspice decks (link, trim, drift, loop, dacref, startup, noise, the held-code link), the shared stimulus, the measurement script, the model bench and its decks, the logic bench, the flow bench, the sweep, the stimulus generator and the corner runner |
+| `bench/` | ngspice decks (link, trim, drift, loop, dacref, startup, noise, the held-code link), the shared stimulus, the measurement script, the model bench and its decks, the logic bench, the flow bench, the sweep, the stimulus generator, the corner runner and the cmti slew search |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurements, the finger merge, the cosimulation and the planted faults; `tests/cases/` holds inputs written for them |
+| `tests/` | unit tests of the measurements, the finger merge, the cosimulation, the planted faults, the cmti slew search and the choice of core netlist; `tests/cases/` holds inputs written for them |
 | `doc/` | datasheet, review record, notes, plots and the sweep tables (`doc/sweep/`, generated by `bench/sweep.py`) |
