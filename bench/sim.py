@@ -17,7 +17,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 RESCAP = ["low", "typical", "high"]
-CELLS = ["coupler", "olexa_core", "olexa_bias", "olexa_bb", "olexa_slicer", "olexa_buf"]
+CELLS = ["coupler", "olexa_core", "olexa_bias", "olexa_bb", "olexa_slicer", "olexa_cmr", "olexa_buf"]
 CORE = "olexa_core"
 CORE_EXTRACTED = ROOT / "build" / "extracted" / "olexa_core_merged.spice"
 MEASURES = {"link": "link link.dat", "link_held": "link link.dat", "trim": "trim trim.dat",

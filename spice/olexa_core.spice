@@ -110,10 +110,10 @@ XCDR2  tapr  vss   sky130_fd_pr__cap_mim_m3_1 w=4 l=6
 XM5    ib_ota ib_ota vdd vdd  sky130_fd_pr__pfet_01v8 W=20 L=0.15 AD=5.8 AS=5.8 PD=40.6 PS=40.6
 XM6    tail  ib_ota vdd  vdd  sky130_fd_pr__pfet_01v8 W=80 L=0.15 nf=4 AD=11.6 AS=17.4 PD=84 PS=126
 XM7    mir   loop_in tail vdd  sky130_fd_pr__pfet_01v8 W=20 L=0.15 AD=5.8 AS=5.8 PD=40.6 PS=40.6
-XM8    ctr   tapr  tail  vdd   sky130_fd_pr__pfet_01v8 W=20 L=0.15 AD=5.8 AS=5.8 PD=40.6 PS=40.6
+XM8    ct    tapr  tail  vdd   sky130_fd_pr__pfet_01v8 W=20 L=0.15 AD=5.8 AS=5.8 PD=40.6 PS=40.6
 * mirror load, long for output resistance
 XM9    mir   mir   vss   vss   sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XM10   ctr   mir   vss   vss   sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+XM10   ct    mir   vss   vss   sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 
 * cascode bias
 * A diode plus 40k gives the pairs about 0.25 V across them at every
@@ -126,17 +126,17 @@ XM18   vcs2  vcs2  vss   vss   sky130_fd_pr__nfet_01v8 W=2 L=1 AD=0.58 AS=0.58 P
 * ======================================================================
 * Centre tap
 * ======================================================================
-* The barrier capacitance puts carrier in common mode on the secondary.
-* The 2 pF MIM grounds it at ct and the 500 Ohm keeps it off the replica
-* gates (ctr), so the replica stays blind to the carrier. The RC sits
-* outside the loop, which sees it as a lead-lag load. The main pair's
-* gate charge moves ct at each envelope edge and drains through the
-* resistor in about 1 ns; the tail it leaves sets the falling delay at
-* the cold corners, where 1 kOhm gave 0.2 to 0.5 ns more distortion. The
-* trim's gate share flows through it too.
+* The OTA drives the coupler's centre tap (ct) directly, so current that
+* a ground step or the carrier's common mode drives into ct returns to
+* the OTA and moves the main and replica gates together. The 2 pF MIM
+* grounds the carrier's common mode at ct, and the 500 Ohm with the
+* replica's own gate capacitance keeps it off the replica gates (ctr).
+* The trim's gate share is a floating current from ctr to ct through the
+* resistor, so it sets the main gates below the replica's whichever node
+* the OTA drives. The main pair's gate charge at each envelope edge now
+* returns to the OTA without crossing the resistor.
 XRCT   ctr   ct    vss   sky130_fd_pr__res_high_po w=2.85 l=3.2
 XCCT   ct    vss   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-* loop compensation, unity gain near 40 MHz
 XCCR   ctr   vss   sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * ======================================================================

@@ -17,7 +17,9 @@ xbb     dp_test dn bbp bbn ib_bb1 ib_bb2 vdd vss olexa_bb
 xslicer bbp bbn dp_test ct ctr code0 code1 code2 code3 code4 code5 half
 +       tcode0 tcode1 tcode2 tcode3 cmp ib_cmp ib_dac vdd vss olexa_slicer
 
-xbuf    cmp ready dout vdd vss olexa_buf
+xcmr    ct ib_ota en event vdd vss olexa_cmr
+
+xbuf    cmp ready event dout vdd vss olexa_buf
 
 xtrim   clk en cmp thr0 thr1 thr2 thr3 code0 code1 code2 code3 code4 code5 half
 +       tcode0 tcode1 tcode2 tcode3 ready vdd vss olexa_trim

@@ -29,7 +29,7 @@ xslicer bbp bbn dac_dp dac_ct dac_ctr code0 code1 code2 code3 code4 code5 half
 vdac_dp  dac_dp  0  {dp_v}
 vdac_ct  dac_ct  0  {ct_v}
 vdac_ctr dac_ctr 0  {ctr_v}
-xbuf    cmp vdd dout vdd 0 olexa_buf
+xbuf    cmp vdd 0 dout vdd 0 olexa_buf
 cload   dout  0     1p
 
 .control
