@@ -43,7 +43,7 @@ Y_MIM = 69.2
 
 # bias loop OTA and enable
 Y_PROW = -2.0
-Y_VDD, Y_IBOTA, Y_TAIL, Y_VCAS, Y_MIR, Y_CTRP = -1.4, -0.6, 0.2, 1.0, 1.8, 2.6
+Y_VDD, Y_IBOTA, Y_TAIL, Y_VCAS, Y_MIR, Y_CTP = -1.4, -0.6, 0.2, 1.0, 1.8, 2.6
 Y_IBG, Y_LOOPIN, Y_TAPRG = 4.4, 5.2, 6.0
 Y_NROW = -13.0
 Y_MIRG, Y_ENBG, Y_ENG, Y_VCS2G = -7.6, -6.8, -6.0, -5.2
@@ -247,10 +247,10 @@ def draw():
     # sources, two dummies at each end.
     p2_gates = ["dl"] * 2 + units("ABBA", {"A": "loop_in", "B": "tapr"}) + ["dr"] * 2
     prow2 = Row(c, 15.0, Y_PROW, FINGER_W, L_MIN, p2_gates, "p", "top")
-    p2_net = ["tail"] * 3 + ["mir", "tail", "ctr", "tail", "ctr", "tail", "mir"] + ["tail"] * 3
+    p2_net = ["tail"] * 3 + ["mir", "tail", "ct", "tail", "ct", "tail", "mir"] + ["tail"] * 3
     prow2.tie("dl", 0)
     prow2.tie("dr", 12)
-    over_p = {"vdd": Y_VDD, "ib_ota": Y_IBOTA, "tail": Y_TAIL, "vcas": Y_VCAS, "mir": Y_MIR, "ctr": Y_CTRP}
+    over_p = {"vdd": Y_VDD, "ib_ota": Y_IBOTA, "tail": Y_TAIL, "vcas": Y_VCAS, "mir": Y_MIR, "ct": Y_CTP}
     for row, nets in ((prow1, p1_net), (prow2, p2_net)):
         for index, net in enumerate(nets):
             via(c, row.column(index), over_p[net], "met1", "met2")
@@ -275,8 +275,13 @@ def draw():
     hwire(c, "met2", prow1.column(21), X_VCAS, Y_VCAS)
     via(c, X_VCAS, Y_VCAS, "met2", "met3")
     hwire(c, "met2", 14.4, prow2.column(9), Y_MIR)
-    hwire(c, "met2", X_CTR, prow2.column(7), Y_CTRP)
-    via(c, X_CTR, Y_CTRP, "met2", "met3")
+    hwire(c, "met2", prow2.column(5), prow2.column(7), Y_CTP)
+
+    # OTA output down to the ct line
+    x_ct = prow2.column(7)
+    via(c, x_ct, Y_CTP, "met2", "met3")
+    vwire(c, "met3", x_ct, Y_CTN, Y_CTP)
+    via(c, x_ct, Y_CTN, "met2", "met3")
 
     # gate lines above the PMOS rows
     x_ib, y_strap = prow1.strap_center("ib_ota")[0]
@@ -304,7 +309,7 @@ def draw():
     n_mirror.tie("mir", 0)
     n_diode.tie("vcs2", 0)
     below = {"vss": Y_VSSN, "ctr": Y_CTRN, "ct": Y_CTN, "enb": Y_ENBN}
-    for row, nets in ((n_mirror, [None, "vss", "ctr"]), (n_diode, [None, "vss"]),
+    for row, nets in ((n_mirror, [None, "vss", "ct"]), (n_diode, [None, "vss"]),
                       (n_hold, ["ct", "vss", "ctr"]), (n_inv, ["enb", "vss"])):
         bottom, _ = row.column_span()
         for index, net in enumerate(nets):
@@ -344,7 +349,7 @@ def draw():
     hwire(c, "met2", n_inv.strap_center("en")[0][0], x_en, Y_ENG)
 
     # ==================================================================
-    # Centre tap: 1k, 2 pF MIM, compensation MIM
+    # Centre tap: XRCT, XCCT, XCCR
     # ==================================================================
     x_rct = 30.0
     low, high = resistor(c, x_rct, -12.0, 2.85, 3.2)
@@ -368,7 +373,7 @@ def draw():
 
     hwire(c, "met2", X_VSS, 62.0, Y_VSSN)
     hwire(c, "met2", X_CTR, 67.0, Y_CTRN)
-    hwire(c, "met2", n_hold.column(0), 52.0, Y_CTN)
+    hwire(c, "met2", n_mirror.column(2), 52.0, Y_CTN)
     for x, y in ((X_VSS, Y_VSSN), (X_CTR, Y_CTRN)):
         via(c, x, y, "met2", "met3")
 
