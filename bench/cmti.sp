@@ -18,10 +18,11 @@ olexa cmti bench: trim, carrier held on or off, ground step across the barrier
 * ======================================================================
 * Ground step
 * ======================================================================
-* gnd_tx ramps at slew_kvus by 1 kV or for 100 ns, whichever is shorter,
-* from t_step on. The receiver's ground is node 0.
+* gnd_tx ramps at slew_kvus by 1 kV or for step_max, whichever is
+* shorter, from t_step on. The receiver's ground is node 0.
 .param t_step   = 1250n
-.param step_dur = {min(1e3/(slew_kvus*1e9), 100n)}
+.param step_max = 100n
+.param step_dur = {min(1e3/(slew_kvus*1e9), step_max)}
 .param step_amp = {pol*slew_kvus*1e9*step_dur}
 .param t_stop   = {t_step + step_dur + 205n}
 vgtx    gnd_tx 0    pwl(0 0 {t_step} 0 {t_step + step_dur} {step_amp})

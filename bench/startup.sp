@@ -17,7 +17,7 @@ xcoup   pp 0 gp gn ct coupler
 * Core, bias and the baseband input on dp and dn
 * ======================================================================
 xcore   gp gn ct ctr dp dn ib_ota ib_ref en loop loop vdd 0 olexa_core
-xcmr    ct ib_ota en event vdd 0 olexa_cmr
+xcmr    ct en event vdd 0 olexa_cmr
 xbias   ibias vref en ib_ota ib_ref ib_bb1 ib_bb2 ib_cmp ib_dac loop_dac loop_dac
 +       vdd 0 olexa_bias
 xbb     dp dn bbp bbn ib_bb1 ib_bb2 vdd 0 olexa_bb

@@ -11,23 +11,7 @@
 * about 60 ns after the event ends. The event itself lasts until the
 * bias loop has brought ct back, so hold covers the recovery.
 XMHD   hstr  event vss   vss   sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XRH1   vdd   hr1   vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
-XRH2   hr1   hr2   vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
-XRH3   hr2   hr3   vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
-XRH4   hr3   hr4   vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
-XRH5   hr4   hr5   vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
-XRH6   hr5   hr6   vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
-XRH7   hr6   hr7   vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
-XRH8   hr7   hr8   vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
-XRH9   hr8   hr9   vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
-XRH10  hr9   hr10  vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
-XRH11  hr10  hr11  vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
-XRH12  hr11  hr12  vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
-XRH13  hr12  hr13  vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
-XRH14  hr13  hr14  vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
-XRH15  hr14  hr15  vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
-XRH16  hr15  hr16  vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
-XRH17  hr16  hstr  vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
+XRH    vdd   hstr  vss   sky130_fd_pr__res_high_po w=0.35 l=325.72
 XCH    hstr  vss   sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XMH1   hstrb hstr  vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XMH2   hstrb hstr  vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 AD=0.145 AS=0.145 PD=1.58 PS=1.58

@@ -17,7 +17,7 @@ xbb     dp_test dn bbp bbn ib_bb1 ib_bb2 vdd vss olexa_bb
 xslicer bbp bbn dp_test ct ctr code0 code1 code2 code3 code4 code5 half
 +       tcode0 tcode1 tcode2 tcode3 cmp ib_cmp ib_dac vdd vss olexa_slicer
 
-xcmr    ct ib_ota en event vdd vss olexa_cmr
+xcmr    ct en event vdd vss olexa_cmr
 
 xbuf    cmp ready event dout vdd vss olexa_buf
 
