@@ -20,7 +20,8 @@ RUNS   = ROOT / "build" / "cmti"
 # slew range in kV/us, and the curves as (state, pol)
 SLOWEST = 0.01
 FASTEST = 500.0
-STEPS   = 7
+GRID    = [0.01, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 30.0, 100.0, 300.0, 500.0]
+STEPS   = 4
 CURVES  = [(0, -1), (0, 1), (1, -1), (1, 1)]
 
 UPSETS_LINE = re.compile(r"upsets = (\S+)")
@@ -103,18 +104,24 @@ def rounded(slew):
 
 
 def search(run, steps=STEPS):
-    """Highest slew that passed and lowest that upset, in kV/us. The first
-    is None when the slowest slew upsets, the second None when the
-    fastest passes."""
-    if run(FASTEST) == 0:
+    """Highest slew that passed below the lowest that upset, in kV/us. The
+    first is None when the slowest slew upsets, the second None when no
+    slew of the range upsets."""
+
+    # A receiver that holds its output on fast steps can still upset on a
+    # band of slow ones, so the grid is climbed from the slow end and the
+    # bisection narrows the first upset it meets.
+    passing = None
+    for slew in GRID:
+        if run(slew) > 0:
+            failing = slew
+            break
+        passing = slew
+    else:
         return FASTEST, None
-    if run(SLOWEST) > 0:
+    if passing is None:
         return None, SLOWEST
 
-    # Bisection assumes one crossing from pass to fail over the range. A
-    # curve that passes again above its first upset is reported at the
-    # crossing the steps happen to find.
-    passing, failing = SLOWEST, FASTEST
     for _ in range(steps):
         slew = rounded(math.sqrt(passing * failing))
         if run(slew) == 0:

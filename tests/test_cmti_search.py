@@ -13,8 +13,9 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import cmti_search  # noqa: E402
 
-# one bisection step in decades
-STEP_DECADES = math.log10(cmti_search.FASTEST / cmti_search.SLOWEST) / 2 ** cmti_search.STEPS
+# widest grid interval, and one bisection step of it, in decades
+GRID_DECADES = max(math.log10(high / low) for low, high in zip(cmti_search.GRID, cmti_search.GRID[1:]))
+STEP_DECADES = GRID_DECADES / 2 ** cmti_search.STEPS
 
 # ======================================================================
 # Helpers
@@ -22,17 +23,19 @@ STEP_DECADES = math.log10(cmti_search.FASTEST / cmti_search.SLOWEST) / 2 ** cmti
 
 
 class Device:
-    """Fake runner: upsets above a crossing slew, each run recorded."""
+    """Fake runner: upsets above a crossing slew, or only up to a top slew
+    when one is given, each run recorded."""
 
-    def __init__(self, crossing, fail_at=None):
+    def __init__(self, crossing, fail_at=None, top=math.inf):
         self.crossing = crossing
         self.fail_at = fail_at
+        self.top = top
         self.runs = []
 
     def __call__(self, slew):
         if self.fail_at is not None and len(self.runs) == self.fail_at:
             raise cmti_search.RunError("no figure")
-        upsets = 0 if slew <= self.crossing else 2
+        upsets = 0 if slew <= self.crossing or slew > self.top else 2
         self.runs.append((slew, upsets))
         return upsets
 
@@ -56,16 +59,25 @@ def test_crossing_found(crossing):
     assert passing <= crossing < failing
     assert math.log10(failing / passing) <= STEP_DECADES * 1.01
     assert (passing, 0) in device.runs and (failing, 2) in device.runs
-    assert len(device.runs) == 2 + cmti_search.STEPS
+    climbed = sum(1 for slew in cmti_search.GRID if slew <= crossing) + 1
+    assert len(device.runs) == climbed + cmti_search.STEPS
+
+
+def test_band_of_upsets_found():
+    # upsets from 0.05 to 0.2 kV/us only: the band, not the fast end, is reported
+    device = Device(0.05, top=0.2)
+    passing, failing = cmti_search.search(device)
+    assert passing <= 0.05 < failing <= 0.2
+    assert math.log10(failing / passing) <= STEP_DECADES * 1.01
 
 
 def test_ends_decide():
     device = Device(math.inf)
     assert cmti_search.search(device) == (500.0, None)
-    assert device.runs == [(500.0, 0)]
+    assert [slew for slew, _ in device.runs] == cmti_search.GRID
     device = Device(0.001)
     assert cmti_search.search(device) == (None, 0.01)
-    assert device.runs == [(500.0, 2), (0.01, 2)]
+    assert device.runs == [(0.01, 2)]
 
 
 @pytest.mark.parametrize("fail_at", [0, 1, 4])

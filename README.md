@@ -75,7 +75,7 @@ make flow                                # the sequencer through the OpenROAD fl
 make sweep                               # temperature and carrier amplitude sweeps into doc/sweep/ (about 2 CPU-hours)
 ```
 
-`make model` and `make cmti` take tt, ss (resistors and capacitors high) or ff (low) and stop with that list for any other corner. `make cmti` bisects each curve in seven steps on a log scale from 0.01 to 500 kV/us and runs its four curves at once (`CMTI_JOBS`). `make sweep` takes `SWEEP_JOBS` (default: every core) and records a failed point in its row. A trim code held from another temperature is run with `python3 bench/sim.py link_held --temp -40 --mismatch --seed 1 --param hold=38` (the held-code link bench), and `signoff sim signoff/olexa.toml drift --corner ss_cold` runs the drift bench.
+`make model` and `make cmti` take tt, ss (resistors and capacitors high) or ff (low) and stop with that list for any other corner. `make cmti` climbs a grid of slews from 0.01 to 500 kV/us (about three to a decade) until the first upset, bisects that interval in four steps on a log scale, and runs its four curves at once (`CMTI_JOBS`). `make sweep` takes `SWEEP_JOBS` (default: every core) and records a failed point in its row. A trim code held from another temperature is run with `python3 bench/sim.py link_held --temp -40 --mismatch --seed 1 --param hold=38` (the held-code link bench), and `signoff sim signoff/olexa.toml drift --corner ss_cold` runs the drift bench.
 
 ## 3. Tools
 
