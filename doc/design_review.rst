@@ -254,3 +254,91 @@ configuration and run on the extracted core in CI.
        in series, at four times the area and the same value.
      - Drift rows; ff_cold_rhigh corner.
 
+
+4. Review of revision D
+=======================
+
+Revision D goes beyond the specification on three points that a gate
+driver needs: holding the output through ground steps across the barrier,
+a trim that holds across the temperature range, and the matching
+transmitter. The table gives each finding of its review, the fix taken so
+far and the row or run that covers it, or the work that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With the replica's gates taken from a low-passed common mode of gp
+       and gn, the gate share's current through 500 Ohm moves main and
+       replica gates together, the search runs to a rail and idle reads
+       as carrier from ready.
+     - blocks offset_residual, link_errors
+     - The replica gates stay on their own node (ctr). The OTA now drives
+       the centre tap (ct) and ctr hangs behind the 500 Ohm resistor with
+       the replica's own gate capacitance; the gate share is a floating
+       current from ctr to ct through that resistor, so it still sets the
+       main gates below the replica's by the same voltage.
+     - offset_residual, offset_before_trim and the link rows at every
+       corner; the trim bench's codes (CI).
+   * - E2
+     - 25 mA into ct moves it at 10 mV/ps, no return holds it to a
+       millivolt, and a replica that follows the gates lags a 47 mV step by
+       more than the 0.5 mV budget.
+     - blocks the CMTI rows and the oxide window
+     - Source-follower clamps at ct (olexa_cmr) keep ct and the gates
+       inside the oxide window at 25 mA. Copies of the clamp followers
+       raise an event once ct passes a clamp's onset; the event closes a
+       latch in the output path within about 0.15 ns, ahead of the
+       detector's own response, which reaches the latch through a 0.3 ns
+       delay. The output stays held for about 60 ns after the event ends
+       (doc/notes, clamp and hold).
+     - cmti_upsets and cmti_oxide at 100 kV/us, both states and signs,
+       every corner; cmti_200 (stretch, tt).
+   * - E3
+     - A current-limited oscillator at 40 to 70 mV on the gates runs at a
+       start margin of 0.75 to 1.31, so its amplitude follows the margin
+       and its envelope grows too slowly for a 1.0 ns start.
+     - blocks the transmitter's rows
+     - Not built yet. The transmitter (olexa_tx) will carry an amplitude
+       loop, a larger start margin and a kick at each rising data edge.
+     - The transmitter's bench and its rows (start time, amplitude window,
+       current) and the end-to-end link rows, to be added with it.
+   * - E4
+     - A shorting switch between dp and dn is about 10 kOhm at ss_hot, so
+       about half the detector offset reaches a path search.
+     - blocks trim_drift_hot
+     - Not built yet. The two-segment trim will open a series switch from
+       dn to the first baseband stage and close a shunt from dp for the
+       path search.
+     - trim_drift_cold, trim_drift_hot and the trim bench, with the
+       two-segment trim.
+   * - E5
+     - A path trim at the baseband output or in the preamplifier is
+       referred to dp through the baseband gain, which falls by a third
+       over the range, and drifts worse than the present trim.
+     - blocks trim_drift_cold
+     - Not built yet. The path segment will be a floating current through
+       a poly resistor in series with the first stage's inn gate.
+     - trim_drift rows and the drift without mismatch at every corner,
+       with the two-segment trim.
+   * - E6
+     - Any current into ct returned through the 500 Ohm resistor to the
+       OTA, and i times 500 Ohm is read as carrier: 10 V/us held for
+       200 ns sent a low output high, 0.1 kV/us upset both states.
+     - blocks the CMTI rows at slow steps
+     - The OTA drives ct, so current at ct returns to the OTA and moves
+       main and replica gates together (doc/notes, centre-tap drive). Slow
+       steps are then held at tt except the positive 0.1 kV/us step with
+       the output low, where ct ramps at about 6 mV/ns until the loop
+       answers and the replica lags it by the resistor times its gate
+       capacitance (about 0.25 ns), 1 to 2 mV at the gates. The return
+       amplifier of the plan and two further remedies were tried and
+       recorded, and the case stays open.
+     - cmti_upsets at 0.1 kV/us, both states and signs, every corner
+       (open, in signoff/pending with its best figure).
