@@ -82,7 +82,7 @@ save v(vdd) v(gnd_tx) v(dout) v(ready) v(gp) v(gn) v(ct) v(dp) v(xrx.dn) v(xrx.c
 * every sequencer output, as in the link bench
 save v(xrx.code0) v(xrx.code1) v(xrx.code2) v(xrx.code3) v(xrx.code4) v(xrx.code5)
 + v(xrx.half) v(xrx.tcode0) v(xrx.tcode1) v(xrx.tcode2) v(xrx.tcode3)
-tran 25p $&tend 0 500p
+tran 25p $&tend 0 2n
 
 * levels before the step
 meas tran ct_v      find v(ct) at=1245n

@@ -44,7 +44,7 @@ set num_threads=1
 save v(vdd) v(en) v(dp) v(xrx.dn) v(xrx.cmp) v(steps) v(ready) v(xrx.half)
 + v(xrx.code0) v(xrx.code1) v(xrx.code2) v(xrx.code3) v(xrx.code4) v(xrx.code5)
 + v(xrx.tcode0) v(xrx.tcode1) v(xrx.tcode2) v(xrx.tcode3)
-tran 1n 1750n 0 1n
+tran 1n 1750n 0 2n
 
 let dn    = v(xrx.dn)
 let cmp   = v(xrx.cmp)

@@ -7,12 +7,12 @@
 * ======================================================================
 * Output hold
 * ======================================================================
-* The event discharges hstr at once, and 340k into 0.25 pF recharge it
-* about 60 ns after the event ends. The event itself lasts until the
+* The event discharges hstr at once, and 340k into 0.45 pF recharge it
+* about 100 ns after the event ends. The event itself lasts until the
 * bias loop has brought ct back, so hold covers the recovery.
 XMHD   hstr  event vss   vss   sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XRH    vdd   hstr  vss   sky130_fd_pr__res_high_po w=0.35 l=325.72
-XCH    hstr  vss   sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCH    hstr  vss   sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XMH1   hstrb hstr  vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XMH2   hstrb hstr  vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 AD=0.145 AS=0.145 PD=1.58 PS=1.58
 

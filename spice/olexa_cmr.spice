@@ -7,20 +7,28 @@
 * ======================================================================
 * Clamp
 * ======================================================================
-* Source followers off a divider of vdd: the NMOS feeds ct from vdd once
-* it falls below about 0.2 V, the PMOS (in its own well at ct) sinks
-* once it rises above about 1 V, and together they hold ct inside the
-* oxide window at 25 mA. What they leak at 125 C returns to the OTA like
+* Source followers off dividers of vdd: the NMOS feeds ct from vdd once
+* it falls below about 0.1 V, the PMOS sinks once it rises above about
+* 1.1 V, and together they hold ct and the gates inside the oxide window
+* at 25 mA. The PMOS sits in the vdd well, because a well of its own on
+* ct would add its capacitance to the bias loop's output and slow the
+* start-up at ss_cold past 300 ns; its gate tap is low to make up for
+* the body effect. What they leak at 125 C returns to the OTA like
 * any other current at ct. The gates are decoupled by 4 pF because the
-* devices' own gate capacitance kicks them in a fast step, and the
-* divider is 120k so that those capacitors settle within a microsecond
-* of enable.
-XMCL   vdd   vcl   ct    vss   sky130_fd_pr__nfet_01v8 W=800 L=0.15 nf=80 AD=116 AS=116 PD=823 PS=823
-XMCU   vss   vcu   ct    ct    sky130_fd_pr__pfet_01v8 W=400 L=0.15 nf=40 AD=58 AS=58 PD=412 PS=412
+* devices' own gate capacitance kicks them in a fast step.
+XMCL   vdd   vcl   ct    vss   sky130_fd_pr__nfet_01v8 W=1200 L=0.15 nf=120 AD=174 AS=174 PD=1234 PS=1234
+XMCU   vss   vcu   ct    vdd   sky130_fd_pr__pfet_01v8 W=800 L=0.15 nf=80 AD=116 AS=116 PD=823 PS=823
+
+* clamp gates
+* Each gate has its own 120k divider, switched at the end that keeps its
+* clamp off while disabled: vcl rests at vss and vcu at vdd, so neither
+* clamp pulls ct while its 4 pF settles after enable.
 XMCE   vdiv  enb   vdd   vdd   sky130_fd_pr__pfet_01v8 W=4 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XRCLA  vdiv  vcl   vss   sky130_fd_pr__res_high_po w=1.41 l=307.5
-XRCLB  vcl   vcu   vss   sky130_fd_pr__res_high_po w=1.41 l=41
-XRCLC  vcu   vss   vss   sky130_fd_pr__res_high_po w=1.41 l=143.5
+XRCLA  vdiv  vcl   vss   sky130_fd_pr__res_high_po w=1.41 l=287
+XRCLB  vcl   vss   vss   sky130_fd_pr__res_high_po w=1.41 l=205
+XRCUA  vdd   vcu   vss   sky130_fd_pr__res_high_po w=1.41 l=410
+XRCUB  vcu   vdivu vss   sky130_fd_pr__res_high_po w=1.41 l=82
+XMCF   vdivu en    vss   vss   sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XCCL1  vcl   vss   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCCL2  vcl   vss   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCCU1  vcu   vss   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
@@ -29,13 +37,13 @@ XCCU2  vcu   vss   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * ======================================================================
 * Event detector
 * ======================================================================
-* Small copies of the clamp followers, loaded by 60k, signal a step once
+* Small copies of the clamp followers, loaded by 20k, signal a step once
 * ct passes either clamp's onset. ct moves at 10 mV/ps in a 100 kV/us
 * step.
-XMSL   evln  vcl   ct    vss   sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 AD=1.16 AS=2.32 PD=9.16 PS=18.3
-XMSU   evu   vcu   ct    ct    sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 AD=1.16 AS=2.32 PD=9.16 PS=18.3
-XRSL   vdd   evln  vss   sky130_fd_pr__res_high_po w=0.35 l=57.48
-XRSU   evu   vss   vss   sky130_fd_pr__res_high_po w=0.35 l=57.48
+XMSL   evln  vcl   ct    vss   sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 AD=2.32 AS=3.48 PD=18.3 PS=27.5
+XMSU   evu   vcu   ct    vdd   sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 AD=2.32 AS=3.48 PD=18.3 PS=27.5
+XRSL   vdd   evln  vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
+XRSU   evu   vss   vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
 
 * event = not evln or evu
 XMEI1  evlb  evln  vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58

@@ -2,14 +2,16 @@
 
 Olexa is the receive channel of a digital isolator for an industrial gate-driver controller, designed on SKY130 (sky130A). It receives on-off-keyed data from DC to 100 Mb/s on a 2.4 GHz carrier across a lumped isolation transformer and drives a CMOS output into 1 pF, from -40 to 125 C on a 1.62 to 1.98 V supply.
 
-The envelope detector is an NMOS source-coupled pair near weak inversion with a cascode and a poly load. A matched replica pair, which never sees the carrier, is held at a copy of the bench bias current by a five-transistor OTA that drives the coupler's centre tap, so the replica output is a zero-carrier reference that tracks process, supply and temperature. Two resistively loaded stages amplify main minus replica, and a continuous-time comparator with a 6-bit trim DAC and a separate 4-bit threshold DAC slices it. Each trim step has a gate share, which moves the main pair's gates against the replica's through the centre-tap resistor and so follows the detector gain, and a smaller share into the detector output. After enable, with the carrier muted, a SystemVerilog sequencer finds the trim code, loads the threshold and raises ready 59 clock cycles after enable. The detector, replica and OTA core is drawn and extracted.
+The envelope detector is an NMOS source-coupled pair near weak inversion with a cascode and a poly load. A matched replica pair, which never sees the carrier, is held at a copy of the bench bias current by a five-transistor OTA that drives the coupler's centre tap, and the replica gates hang behind 500 Ohm from it, so the replica output is a zero-carrier reference that tracks process, supply and temperature. Two resistively loaded stages amplify main minus replica, and a continuous-time comparator with a 6-bit trim DAC and a separate 4-bit threshold DAC slices it. Each trim step has a gate share, a floating current from the replica gates to the centre tap through the 500 Ohm that moves the main pair's gates against the replica's and so follows the detector gain, and a smaller share into the detector output. After enable, with the carrier muted, a SystemVerilog sequencer finds the trim code, loads the threshold and raises ready 59 clock cycles after enable.
+
+A ground step between the transmitter and the receiver drives the barrier's C dV/dt into the centre tap. Because the OTA drives the centre tap, that current moves the main and replica gates together. Source-follower clamps keep the centre tap and the gates inside the oxide window, and copies of the clamps flag a fast step, which closes a latch in the output path for the step and about 100 ns after it; the comparator's output reaches that latch through a 0.3 ns delay, so the latch closes first. The detector, replica and OTA core is drawn and extracted; the clamp and event block (`olexa_cmr`) is a schematic for now.
 
 ```
- carrier ─50Ω─┐ coupler ┌─gp─► main pair ─dp──► baseband ──► slicer ──► buffer ─► dout (1 pF)
- (bench)      │ k 0.6   ├─ct◄─500Ω─ctr─┐  dn──►  2 stages     ▲ trim and     ▲ ready
-              │ Q 10    └─gn─►        │   ▲                   │ threshold DAC│
-                                OTA ◄─┴─ replica pair ─dn    trim sequencer ◄─ cmp, clk, en, thr[3:0]
-                                 ▲ ib_ref (reference branch)        vref ─► DAC step reference
+ carrier ─50Ω─┐ coupler ┌─gp─► main pair ─dp──► baseband ──► slicer ──► delay ─► latch ─► buffer ─► dout (1 pF)
+ (bench,      │ k 0.6   ├─ct◄─┬── OTA ◄── tap ◄─ dn ◄─ replica pair     ▲ trim and   ▲ hold     ▲ ready
+  on gnd_tx)  │ Q 10    └─gn─►│   └─500Ω─ctr (replica gates)            │ threshold  │
+                              └─ clamps, event (olexa_cmr) ─── event ─────────────────┘
+                                        trim sequencer ◄─ cmp, clk, en, thr[3:0];  vref ─► DAC step reference
 ```
 
 ## 1. Results
@@ -85,12 +87,12 @@ The project needs ngspice 45 with d_cosim and `ngspice vlnggen`, Verilator, Icar
 
 | folder | contents |
 |---|---|
-| `spice/` | one block a file: `olexa_core`, `olexa_bias`, `olexa_bb`, `olexa_slicer`, `olexa_buf`, the top level `olexa_rx`, the `coupler` model, and `olexa_trim` (the cosimulated sequencer with its bridges) |
+| `spice/` | one block a file: `olexa_core`, `olexa_bias`, `olexa_bb`, `olexa_slicer`, `olexa_cmr` (centre-tap clamp and step event), `olexa_buf` (output hold and driver), the top level `olexa_rx`, the `coupler` model, and `olexa_trim` (the cosimulated sequencer with its bridges) |
 | `layout/` | the core's klayout.db drawing script, the device primitives shared by the drawn blocks, and the finger merge of its extraction |
 | `rtl/` | the trim sequencer and its d_cosim wrapper |
 | `model/` | the real-number SystemVerilog model of the channel, one block a file |
 | `flow/` | the sequencer's OpenROAD flow settings, constraints, hooks and report reader |
-| `bench/` | ngspice decks (link, trim, drift, loop, dacref, startup, noise, the held-code link), the shared stimulus, the measurement script, the model bench and its decks, the logic bench, the flow bench, the sweep, the stimulus generator, the corner runner and the cmti slew search |
+| `bench/` | ngspice decks (link, trim, drift, loop, dacref, startup, noise, cmti, the held-code link), the shared stimulus, the measurement script, the model bench and its decks, the logic bench, the flow bench, the sweep, the stimulus generator, the corner runner and the cmti slew search |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurements, the finger merge, the cosimulation, the planted faults, the cmti slew search and the choice of core netlist; `tests/cases/` holds inputs written for them |
 | `doc/` | datasheet, review record, notes, plots and the sweep tables (`doc/sweep/`, generated by `bench/sweep.py`) |

@@ -13,5 +13,6 @@
 | 3 | 500 Ohm centre tap with a doubled gate-share unit, plus attempt 2 | 1.92 (ss_cold 1.54) | 1.31 (ss_cold 1.01) |
 | 4 | 250 Ohm centre tap, what-if on the netlist of attempt 3 | 1.73 (ss_cold 1.34) | not run |
 | 5 | 4 pF at ct instead of 2 pF, what-if on attempt 1 | 2.54 | 1.54 |
+| 6 | the OTA drives ct and the replica gates hang behind the 500 Ohm (doc/notes/cmti-centre-tap-drive.md), with the centre-tap clamp and the output hold's 0.3 ns data delay | 1.51 (ss_cold 1.06) | 1.18 (ss_cold 0.75) |
 
-**Fix.** Attempts 2 and 3 are built: every row at the default threshold now holds at every corner, and code 4 holds everywhere but ss_cold and ff_cold_rhigh. A 250 Ohm centre tap needs four times the gate-share current (about 70 uA more) and a relief reference of its own so that the DAC diodes still settle before the search; it is not built, and the code 4 rows at those two corners stay open with their best figures.
+**Fix.** Attempts 2 and 3 are built: every row at the default threshold now holds at every corner, and code 4 holds everywhere but ss_cold and ff_cold_rhigh. A 250 Ohm centre tap needs four times the gate-share current (about 70 uA more) and a relief reference of its own so that the DAC diodes still settle before the search; it is not built. Attempt 6 is built: the main pair's gate charge now returns to the OTA without crossing the resistor, and code 4 holds at ss_cold. At ff_cold_rhigh it stays 11 ps over the row (first channel run of the design, extracted core).
