@@ -2,20 +2,20 @@
 
 ## 1. Description
 
-Olexa receives on-off-keyed data from DC to 100 Mb/s on a 2.4 GHz carrier through a lumped isolation transformer and gives a CMOS output that drives 1 pF. A replica-biased envelope detector sets its own zero-carrier reference, so the slicing level tracks process, supply and temperature, and a trim sequencer nulls the offset of the whole path after enable. The design uses only nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 of the SKY130 kit, and the sequencer is built from sky130_fd_sc_hd cells.
+Olexa receives on-off-keyed data from DC to 100 Mb/s on a 2.4 GHz carrier through a lumped isolation transformer and gives a CMOS output that drives 1 pF. A replica-biased envelope detector sets its own zero-carrier reference, so the slicing level tracks process, supply and temperature, and a trim sequencer nulls the offset of the whole path after enable. The output holds its state through ground steps of 100 kV/us across the barrier (section 9). The design uses only nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 of the SKY130 kit, and the sequencer is built from sky130_fd_sc_hd cells.
 
 The detector, replica and OTA core (`olexa_core`) is drawn and extracted. Each figure below names its source: the extracted core (with the other blocks as schematics with junction areas and estimated wire loads), a schematic, the real-number model or the sequencer's routed layout. Figures marked CI come from the CI run of 2026-12-21 (`.ci/run` on a fresh clone, `signoff run signoff/olexa.toml`); the sweep figures come from `make sweep` of 2026-12-21 on the same design.
 
 ## 2. Block diagram
 
-The signal path is on the top line and the bias loop below it.
+The signal path is on the top line, the bias loop and the centre-tap clamp below it.
 
 ```
- carrier ─50Ω─┐ coupler ┌─gp─► main pair ─dp──► baseband ──► slicer ──► buffer ─► dout (1 pF)
- (bench)      │ k 0.6   ├─ct◄─500Ω─ctr─┐  dn──►  2 stages     ▲ trim DAC, dp share ▲ ready
-              │ Q 10    └─gn─►  ▲      │  ▲                   │ threshold cells    │
-                                │   OTA ◄┴─ replica pair ─dn  trim sequencer ◄─ cmp, clk, en, thr[3:0]
-              trim DAC, gate share (sinks from ct, relief into ctr)   vref ─► DAC step reference
+ carrier ─50Ω─┐ coupler ┌─gp─► main pair ─dp──► baseband ──► slicer ──► delay ─► latch ─► buffer ─► dout (1 pF)
+ (bench,      │ k 0.6   ├─ct◄─┬── OTA ◄── tap ◄─ dn ◄─ replica pair     ▲ trim and   ▲ hold     ▲ ready
+  on gnd_tx)  │ Q 10    └─gn─►│   └─500Ω─ctr (replica gates)            │ threshold  │
+                              └─ clamps, event (olexa_cmr) ─── event ─────────────────┘
+              trim DAC, gate share (floating, ctr to ct)   trim sequencer ◄─ cmp, clk, en, thr[3:0]
 ```
 
 ## 3. Pins
@@ -25,7 +25,7 @@ The top level `olexa_rx` has the pins below.
 | pin | direction | function |
 |---|---|---|
 | gp, gn | in | coupler secondary, detector gates |
-| ct | out | coupler centre tap, gate bias of the main pair |
+| ct | out | coupler centre tap, gate bias of the main pair, driven by the bias loop's OTA and clamped |
 | ibias | in | 10 uA bias current into the pin |
 | vref | in | 1.2 V reference for the DAC step; draws no DC current |
 | clk | in | 50 MHz sequencer clock |
@@ -80,7 +80,7 @@ The table gives the figures at each corner: tt is 1.80 V and 27 C, ss_hot 1.62 V
 | model's distortion, PRBS7 (ns) | 0.63 | 0.24 | 1.21 | 0.81 | 1.36 | 1.5 | model, CI |
 | model bit errors at 200 Mb/s (stretch) | 0 | 0 | 0 | 0 | 0 | 0 | model, CI |
 
-The channel's supply current excludes the sequencer, whose logic is not simulated at transistor level. The routed sequencer draws 68 uA at the slow corner (1.60 V) and 81 uA at the fast corner (1.95 V) at 50 MHz, from the flow's power report (section 10), so the whole receive channel draws about 1.15 mA at tt.
+The channel's supply current excludes the sequencer, whose logic is not simulated at transistor level. The routed sequencer draws 68 uA at the slow corner (1.60 V) and 81 uA at the fast corner (1.95 V) at 50 MHz, from the flow's power report (section 11), so the whole receive channel draws about 1.15 mA at tt.
 
 ## 6. Trim
 
@@ -96,7 +96,7 @@ While en is low, every bias current is off, ct is held at vss, the trim code is 
 | 54 | trim code, threshold code and half step loaded |
 | 56 | ready rises (59 cycles after en) |
 
-The carrier must stay muted until ready, because the search reads the comparator against the replica. The link bench starts it two cycles after ready. The sequencer's self-checking bench drives it with the real-number model (section 9) over offsets across the whole trim range and beyond both ends, all 16 threshold codes, enable dropped at 14 points of the schedule, carrier bursts before ready and carrier bits after it (CI: 0 failures, 59 cycles, no unknown output after reset in Icarus).
+The carrier must stay muted until ready, because the search reads the comparator against the replica. The link bench starts it two cycles after ready. The sequencer's self-checking bench drives it with the real-number model (section 10) over offsets across the whole trim range and beyond both ends, all 16 threshold codes, enable dropped at 14 points of the schedule, carrier bursts before ready and carrier bits after it (CI: 0 failures, 59 cycles, no unknown output after reset in Icarus).
 
 ### 6.2 Trim DAC
 
@@ -135,13 +135,25 @@ The kit models mismatch of nfet_01v8 as a threshold-voltage term only. Current-f
 
 ## 7. Threshold
 
-The threshold code thr[3:0] drives its own current cells on dp, outside the 6-bit trim code, so a trim code near either end never cuts the threshold. One step is 2 mV referred to the detector output (1.94 to 1.99 mV over the five corners, model bench levels run, CI); the default is 6 (12 mV). With thr = 0 the idle output is undefined, so 1 is the least usable code. The link is run at codes 4 and 8 as well, which stand for a trim drift of 4 mV either way (section 5). Distortion follows the threshold's share of the detector swing, so it rises as the threshold nears the idle level and as the carrier grows (section 13, amplitude curve).
+The threshold code thr[3:0] drives its own current cells on dp, outside the 6-bit trim code, so a trim code near either end never cuts the threshold. One step is 2 mV referred to the detector output (1.94 to 1.99 mV over the five corners, model bench levels run, CI); the default is 6 (12 mV). With thr = 0 the idle output is undefined, so 1 is the least usable code. The link is run at codes 4 and 8 as well, which stand for a trim drift of 4 mV either way (section 5). Distortion follows the threshold's share of the detector swing, so it rises as the threshold nears the idle level and as the carrier grows (section 14, amplitude curve).
 
 ## 8. Output
 
-dout is the comparator output gated by ready, through a tapered inverter chain that drives 1 pF. dout stays low from enable until ready whatever the comparator does, which the sequencer's bench checks against carrier bursts during the search, and any dout edge between enable and the first carrier counts as an error in the link bench.
+dout is the comparator output gated by ready, through a tapered inverter chain that drives 1 pF. dout stays low from enable until ready whatever the comparator does, which the sequencer's bench checks against carrier bursts during the search, and any dout edge between enable and the first carrier counts as an error in the link bench. The comparator's output passes a 0.3 ns delay and a latch before the ready gate; the latch is transparent except while a ground step is flagged (section 9).
 
-## 9. Real-number model
+## 9. Common-mode transient immunity
+
+A step of the transmitter's ground against the receiver's drives the barrier capacitance's C dV/dt (0.25 pF in the coupler model) through the secondary into the centre tap: 25 uA at 0.1 kV/us and 25 mA at 100 kV/us. The OTA of the bias loop drives the centre tap, so that current returns to it and moves the main and replica gates together rather than against each other. Two source-follower clamps in `olexa_cmr` keep the centre tap and the gates within 0.3 V of the rails at 25 mA, and small copies of them flag a step once the centre tap passes either clamp's onset (about 0.1 V and 1.1 V). The flag closes the output latch within a few hundred picoseconds, ahead of the comparator's own response, which reaches the latch 0.3 ns late. The output then stays at its last value for the step and about 100 ns after the flag falls, while the bias loop brings the centre tap back. A data edge that arrives during a step or the hold is delayed to the end of the hold; in a gate driver the ground step follows the data edge by the driver's own delay, so a held edge costs nothing in use.
+
+The cmti bench trims the receiver as the link bench does, holds the carrier on (output high) or off (output low) from before the step, and ramps the transmitter's ground at the given slew by 1 kV or for 100 ns, whichever is shorter. It counts dout crossings from the step to 200 ns after it, plus one if ready falls, and reads the largest excursion of gp, gn and ct beyond the rails. The table gives its figures at 100 kV/us and 0.1 kV/us (extracted core, `olexa_cmr` schematic, CI).
+
+CMTI_TABLE
+
+The channel holds its output through every fast step at every corner. Slow steps of the positive sign with the output low are still read as carrier: the centre tap ramps at about 6 mV/ns until the loop answers, and the replica gates, behind 500 Ohm and their own gate capacitance, lag it by about 0.25 ns, which is 1 to 2 mV at the gates, against a threshold there of about 1 mV. `make cmti` finds the highest slew without an upset for each state and sign by climbing a grid from 0.01 kV/us to the first upset and bisecting that interval:
+
+CMTI_SEARCH
+
+## 10. Real-number model
 
 The SystemVerilog model (`model/`, one block a file) follows the signal path at the detector-referred level, in millivolts at dp - dn:
 
@@ -185,7 +197,7 @@ The model's agreement with the transistors, and its own figures, are given below
 
 The model's falling delay at ss_cold, the case where a model without the detector's pole came out 25 to 40% short, is within 6% (2.40 against 2.26 ns) of the transistors. The planted slip in the slicer's tail mirror (a tenth of its current) moves the slicer's falling delay from 0.81 to 2.50 ns at tt, and the model's distortion with it, from 0.63 to 1.97 ns, past the 1.5 ns row; the model followed the faulted transistors within 3.5% (design run, outside CI).
 
-## 10. Sequencer implementation
+## 11. Sequencer implementation
 
 The trim sequencer (`rtl/olexa_trim.sv`) goes through the stock OpenROAD flow on sky130_fd_sc_hd (`make flow`, `flow/`) at 50 MHz, timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate on cell and net delays. The figures of the CI run's flow bench are below.
 
@@ -201,11 +213,11 @@ The trim sequencer (`rtl/olexa_trim.sv`) goes through the stock OpenROAD flow on
 
 The power comes from the flow's own report with OpenSTA's default activity (inputs toggling 0.1 times a clock period), no simulated workload; about half of it is in the clock tree.
 
-## 11. Noise
+## 12. Noise
 
 Detector-output noise is an estimate from a `.noise` run: ngspice has no periodic noise analysis, and its devices are silent in a transient, so no link run contains it. The noise bench holds the channel at code 32 with the default threshold, with the coupler's primary in its 50 Ohm source, and integrates the noise at dp - dn from 1 MHz to 5 GHz (`signoff sim signoff/olexa.toml noise --corner tt,ss_hot,ss_cold,ff_cold,ff_cold_rhigh`, extracted core, 2026-12-21; no row reads it, so CI does not run it). The estimate is 1.21 mV rms at tt, 1.39 at ss_hot, 1.30 at ss_cold, 1.15 at ff_cold and 1.32 at ff_cold_rhigh, against the 12 mV default threshold and 24 to 64 mV of swing.
 
-## 12. Drawn core
+## 13. Drawn core
 
 The core is drawn by `layout/olexa_core.py` (klayout.db) and signed off by its own configuration, which runs DRC in KLayout and Magic, LVS by netgen and capacitance extraction, and the replica loop's phase margin on the extracted core at tt, ss_hot and ff_cold.
 
@@ -224,7 +236,7 @@ The four detector devices are split into 5 um fingers in two rows of common-cent
 
 ![Drawn core](olexa_core_layout.png)
 
-## 13. Curves
+## 14. Curves
 
 The curves from the CI run are drawn by `doc/plots.py` from its data files, on the extracted core.
 
@@ -244,11 +256,13 @@ The sweep curves are drawn by `doc/sweep_plots.py` from `doc/sweep/temperature.c
 
 ![Link over carrier amplitude](sweep_amplitude.png)
 
-## 14. Limitations
+## 15. Limitations
 
 - The trim drift rows are open: a part trimmed at one end of the range can carry up to about 11 mV of residual offset to the other end (section 6.3). Re-enable after a large temperature change.
 - At threshold code 4 the distortion is over 1.5 ns at ss_cold and ff_cold_rhigh (section 5); codes 6 and 8 hold at every corner.
-- Distortion exceeds 1.5 ns at 35 mV and ss_hot and at 70 mV and ss_cold (section 13); the specified carrier is 49 mV.
+- Distortion exceeds 1.5 ns at 35 mV and ss_hot and at 70 mV and ss_cold (section 14); the specified carrier is 49 mV.
 - Current-factor mismatch is not modelled by the kit for nfet_01v8 (section 6.3).
+- Ground steps of about 0.1 kV/us with a positive sign and the output low upset the output, and at ss_hot the same slew of negative sign upsets a high output (section 9). Fast steps are held.
+- The clamp and event block (`olexa_cmr`) is simulated as a schematic with estimated wire loads; it is not drawn yet.
 - The sequencer's power is the flow's estimate with default activity, not a simulated workload, and the routed netlist is checked by the flow's own steps only.
 - dp with no carrier falls to about 0.9 V at ss_hot, below the 1.0 V target of the plan; the baseband input keeps about 50 mV above its need with the carrier on.
