@@ -13,10 +13,11 @@ The architecture was reviewed before design by readers who had only the
 specification and the plan. Their findings (R1 to R10) and the cases of a
 second reading of the plan (C1 to C3) are listed below with the fix taken
 in this design and the bench, test or run that covers each. The first cut
-as built was then read and run again (D1 to D6, section 3). Figures in
-section 2 come from the first cut's schematic with estimated wire loads;
-figures in section 3 come from the drawn and extracted core. Where a run
-is not part of CI, the run is named.
+as built was then read and run again (D1 to D6, section 3), and revision
+D of the plan was reviewed before its work began (E1 to E6, section 4).
+Figures in section 2 come from the first cut's schematic with estimated
+wire loads; figures in sections 3 and 4 come from the drawn and extracted
+core. Where a run is not part of CI, the run is named.
 
 2. Findings
 ===========
@@ -296,7 +297,7 @@ far and the row or run that covers it, or the work that will cover it.
        raise an event once ct passes a clamp's onset; the event closes a
        latch in the output path within about 0.15 ns, ahead of the
        detector's own response, which reaches the latch through a 0.3 ns
-       delay. The output stays held for about 60 ns after the event ends
+       delay. The output stays held for about 100 ns after the event ends
        (doc/notes, clamp and hold).
      - cmti_upsets and cmti_oxide at 100 kV/us, both states and signs,
        every corner; cmti_200 (stretch, tt).

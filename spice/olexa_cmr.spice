@@ -24,24 +24,30 @@ XMCU   vss   vcu   ct    vdd   sky130_fd_pr__pfet_01v8 W=800 L=0.15 nf=80 AD=116
 * clamp off while disabled: vcl rests at vss and vcu at vdd, so neither
 * clamp pulls ct while its 4 pF settles after enable.
 XMCE   vdiv  enb   vdd   vdd   sky130_fd_pr__pfet_01v8 W=4 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XRCLA  vdiv  vcl   vss   sky130_fd_pr__res_high_po w=1.41 l=287
+XRCLA  vdiv  vsl   vss   sky130_fd_pr__res_high_po w=1.41 l=246
+XRCLS  vsl   vcl   vss   sky130_fd_pr__res_high_po w=1.41 l=41
 XRCLB  vcl   vss   vss   sky130_fd_pr__res_high_po w=1.41 l=205
 XRCUA  vdd   vcu   vss   sky130_fd_pr__res_high_po w=1.41 l=410
-XRCUB  vcu   vdivu vss   sky130_fd_pr__res_high_po w=1.41 l=82
+XRCUS  vcu   vsu   vss   sky130_fd_pr__res_high_po w=1.41 l=41
+XRCUB  vsu   vdivu vss   sky130_fd_pr__res_high_po w=1.41 l=41
 XMCF   vdivu en    vss   vss   sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XCCL1  vcl   vss   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCCL2  vcl   vss   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCCU1  vcu   vss   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCCU2  vcu   vss   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCSL   vsl   vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCSU   vsu   vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ======================================================================
 * Event detector
 * ======================================================================
-* Small copies of the clamp followers, loaded by 20k, signal a step once
-* ct passes either clamp's onset. ct moves at 10 mV/ps in a 100 kV/us
-* step.
-XMSL   evln  vcl   ct    vss   sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 AD=2.32 AS=3.48 PD=18.3 PS=27.5
-XMSU   evu   vcu   ct    vdd   sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 AD=2.32 AS=3.48 PD=18.3 PS=27.5
+* Followers like the clamps, on taps two steps of the dividers nearer
+* ct's level and loaded by 20k, signal a step once ct comes within about
+* 150 mV of either clamp's onset, so a step that the clamps carry at a few
+* hundred microamperes (1 to 30 kV/us) is flagged as well as a fast one.
+* ct moves at 10 mV/ps in a 100 kV/us step.
+XMSL   evln  vsl   ct    vss   sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 AD=4.64 AS=5.8 PD=36.6 PS=45.8
+XMSU   evu   vsu   ct    vdd   sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=8 AD=4.64 AS=5.8 PD=36.6 PS=45.8
 XRSL   vdd   evln  vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
 XRSU   evu   vss   vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
 
@@ -68,5 +74,7 @@ Cwct   ct    vss   30f
 Cwev   event vss   10f
 Cwvl   vcl   vss   10f
 Cwvu   vcu   vss   10f
+Cwsl   vsl   vss   5f
+Cwsu   vsu   vss   5f
 
 .ends olexa_cmr

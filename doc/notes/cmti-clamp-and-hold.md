@@ -10,6 +10,7 @@
 4. With the clamps' gates on one 120k divider switched at its top, both gates start at vss after enable. The PMOS clamp, its gate at vss, then sank current from ct until its 4 pF charged, which gave a tail of about 150 ns in the start-up at ss_hot (311 ns to settle against the 300 ns row).
 5. The gates sit 47 mV below ct while 12.5 mA flows in each secondary half, so with ct clamped at -0.24 V the gates reached -0.35 V at ss_cold.
 6. A PMOS clamp of 800 um in a well of its own on ct held the positive side, but its well capacitance on the OTA's output slowed the start-up at ss_cold to 321 ns.
+7. Steps of 10 kV/us (2.5 mA) were carried by the clamps without an event: the copies of the clamp followers, on the clamps' own gate taps and at 1/50 to 1/75 of their width, did not pull their 20k loads past the logic threshold, and the output upset with no hold.
 
 **Fix.**
 
@@ -19,5 +20,6 @@
 4. Each clamp gate has its own 120k divider, switched at the end that keeps its clamp off while disabled (vcl rests at vss, vcu at vdd). Start-up at ss_hot is back to 110 ns.
 5. The NMOS clamp is 1200 um with its gate at 10/24 of vdd, so ct stays near -0.19 V at 25 mA and the gates within 0.3 V of vss at ss_cold.
 6. The PMOS clamp (800 um) sits in the vdd well and its gate is at 4/24 of vdd, which makes up for the body effect. Start-up at ss_cold is 240 ns, and it leaks 0.74 uA at ss_hot, which returns to the OTA like any current at ct.
+7. The event followers are 32 um on taps two steps of the dividers nearer ct's level (2/24 and 12/24 of vdd). In a current sweep at ct the event now rises at 0.25 to 0.5 mA sunk from ct and at 0.75 mA (tt, ss_hot) to 2 mA (ff_cold) pushed into it. A negative 10 kV/us step is now held at tt; a positive one is flagged, but 0.6 ns into the ramp, after the replica's lag has already flipped the comparator, so it still upsets (open, with the slow steps).
 
 Each fix was checked on the cases that showed the failure (`signoff sim signoff/olexa.toml cmti --corner C --at state=S --at pol=P --at slew_kvus=100` and the startup bench, outside CI). The figures of the design at every corner are in the CI run recorded in the README.
