@@ -25,6 +25,7 @@ STEPS   = 4
 CURVES  = [(0, -1), (0, 1), (1, -1), (1, 1)]
 
 UPSETS_LINE = re.compile(r"upsets = (\S+)")
+MISSED_LINE = re.compile(r"row (\w+), missed\b")
 
 
 class RunError(Exception):
@@ -87,11 +88,21 @@ class Runner:
         log.write_text(shlex.join(command) + "\n\n" + result.stdout + result.stderr
                        + f"\nexit status {result.returncode}\n")
 
-        if result.returncode != 0:
+        # signoff sim exits with 1 when a row is missed, which is how an
+        # upset or a gate excursion shows. That exit counts only when every
+        # missed row is one of the bench's own, and the upsets row must be
+        # named missed exactly when the bench counted an upset.
+        missed = [match[1] for match in map(MISSED_LINE.match, result.stdout.splitlines()) if match]
+        rows_only = result.returncode == 1 and missed and all(name.startswith("cmti") for name in missed)
+        if result.returncode != 0 and not rows_only:
             last = ((result.stderr + result.stdout).strip().splitlines() or ["no message"])[-1]
             raise RunError(f"signoff sim exited with {result.returncode} at {slew:g} kV/us "
                            f"({last}), see {os.path.relpath(log, ROOT)}")
-        return read_upsets(folder)
+        upsets = read_upsets(folder)
+        if (upsets > 0) != ("cmti_upsets" in missed):
+            raise RunError(f"signoff sim and the bench disagree at {slew:g} kV/us ({upsets} upsets, "
+                           f"exit {result.returncode}), see {os.path.relpath(log, ROOT)}")
+        return upsets
 
 
 # ======================================================================

@@ -147,9 +147,17 @@ def test_upsets_without_log(tmp_path):
         cmti_search.read_upsets(folder)
 
 
-@pytest.mark.parametrize("returncode", [0, 1])
-def test_runner_exit_status(tmp_path, monkeypatch, returncode):
-    # signoff is faked, writing a passing post.log and exiting with returncode
+@pytest.mark.parametrize("returncode, upsets, stdout, passes", [
+    (0, 0, "", True),
+    (1, 2, "row cmti_upsets, missed on the schematic: 2 output crossings\n", True),
+    (1, 0, "row cmti_oxide, missed on the schematic: 0.4 V beyond the rails\n", True),
+    (1, 0, "", False),
+    (1, 0, "row cmti_upsets, missed on the schematic: 2 output crossings\n", False),
+    (1, 2, "row link_errors, missed on the schematic: 3 bit errors\n", False),
+    (2, 0, "", False),
+])
+def test_runner_exit_status(tmp_path, monkeypatch, returncode, upsets, stdout, passes):
+    # signoff is faked, writing a post.log and exiting with returncode
     calls = []
 
     def fake_run(command, **options):
@@ -157,16 +165,16 @@ def test_runner_exit_status(tmp_path, monkeypatch, returncode):
         out = Path(options["cwd"]) / command[command.index("--out") + 1]
         log = out / "spec" / "cmti" / "tt_pol_1_slew_kvus_37_state_0" / "post.log"
         log.parent.mkdir(parents=True)
-        log.write_text("upsets = 0\n")
-        return subprocess.CompletedProcess(command, returncode, "", "SIGNOFF ERROR: bench failed\n")
+        log.write_text(f"upsets = {upsets}\n")
+        return subprocess.CompletedProcess(command, returncode, stdout, "SIGNOFF ERROR: bench failed\n")
 
     monkeypatch.setattr(cmti_search.subprocess, "run", fake_run)
     runner = cmti_search.Runner("ss_hot", 125, 1.62, runs=tmp_path / "cmti")
-    if returncode:
-        with pytest.raises(cmti_search.RunError, match="bench failed"):
-            runner(1, -1, 37)
+    if passes:
+        assert runner(1, -1, 37) == upsets
     else:
-        assert runner(1, -1, 37) == 0
+        with pytest.raises(cmti_search.RunError):
+            runner(1, -1, 37)
     command = calls[0]
     assert command[:4] == ["signoff", "sim", "signoff/olexa.toml", "cmti"]
     assert command[command.index("--corner") + 1] == "ss_hot"
