@@ -343,3 +343,52 @@ far and the row or run that covers it, or the work that will cover it.
        recorded, and the case stays open.
      - cmti_upsets at 0.1 kV/us, both states and signs, every corner
        (open, in signoff/pending with its best figure).
+
+4.1 Ground-step cases rerun
+---------------------------
+
+The cases that showed E2 and E6 on the landed design were run again on
+the new design at tt, 1.8 V and 27 C on the extracted core, with the cmti
+bench (which ramps by 1 kV or for 100 ns, whichever is shorter, where the
+first runs held slow steps for 200 ns). The table gives each case, what
+the landed design did and what the new design does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Case
+     - Landed design
+     - New design
+   * - 100 kV/us, 1 kV, output low, either sign
+     - ct at +2.80 or -1.45 V, gp at 2.87 V; dout high from 0.6 ns for
+       81 ns
+     - no crossing; gp, gn and ct within 0.16 V of the rails; output held
+       about 113 ns (CI)
+   * - 100 kV/us, 1 kV, output high, negative step
+     - dout drops
+     - no crossing, held about 113 ns (CI); at ss_cold the same case drops
+       for 42 ns when the hold releases (open)
+   * - 10 kV/us, output low
+     - upset either sign
+     - negative step held for 203 ns with no crossing; positive step
+       flagged 0.6 ns into the ramp and still upset (two crossings),
+       because the replica's lag has already flipped the comparator
+       (``signoff sim signoff/olexa.toml cmti --corner tt --at state=0
+       --at pol=1 --at slew_kvus=10``, outside CI)
+   * - 30 kV/us
+     - upset
+     - not rerun
+   * - 1 kV/us for 200 ns, both states
+     - both upset
+     - not rerun at 200 ns; ``make cmti`` at tt finds the first upset of
+       the low output at 0.06 to 0.07 kV/us for a positive step and below
+       0.3 kV/us for a negative one (section 9 of the datasheet)
+   * - 0.1 kV/us, both states
+     - both upset
+     - output low, positive step: upset (two crossings, CI); the other
+       three cases hold (CI)
+   * - 10 V/us for 200 ns, output low
+     - the low output goes high
+     - not rerun at 200 ns; 0.01 kV/us for 100 ns holds for both signs
+       (``make cmti`` at tt)

@@ -127,10 +127,38 @@ def model_plot(run, out):
     figure.savefig(out / "model_agreement.png", dpi=90)
 
 
+def cmti_plot(run, out):
+    figure, axes = plt.subplots(4, 2, sharex="col", figsize=(9, 6))
+    for side, (state, title) in enumerate(((0, "output low"), (1, "output high"))):
+        table = read_table(run / "cmti" / f"tt_pol_1_slew_kvus_100_state_{state}" / "cmti.dat")
+        time = table.scale * 1e9
+        start = time[np.argmax(np.abs(column(table, "v(gnd_tx)")) > 1e-3)]
+        window = (time > start - 5) & (time < start + 200)
+        panels = [
+            ("gnd_tx (kV)", column(table, "v(gnd_tx)") * 1e-3, "black"),
+            ("ct, gp (V)", column(table, "v(ct)"), "tab:blue"),
+            ("hold (V)", column(table, "hold"), "tab:green"),
+            ("dout (V)", column(table, "v(dout)"), "tab:red"),
+        ]
+        for axis, (label, values, color) in zip(axes[:, side], panels):
+            axis.plot(time[window], values[window], color=color)
+            if label.startswith("ct"):
+                axis.plot(time[window], column(table, "v(gp)")[window], color="tab:orange", lw=0.8)
+            if label.startswith(("hold", "dout")):
+                axis.set_ylim(-0.1, 2.0)
+            if side == 0:
+                axis.set_ylabel(label)
+        axes[0, side].set_title(f"100 kV/us, {title}")
+        axes[-1, side].set_xlabel("time (ns)")
+    figure.suptitle(f"Ground step of 1 kV across the barrier, tt ({NOTE})")
+    figure.tight_layout()
+    figure.savefig(out / "cmti_tt.png", dpi=90)
+
+
 def main():
     run = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/olexa/spec"
     out = ROOT / "doc"
-    for plot in (link_plot, trim_plot, loop_plot, startup_plot, model_plot):
+    for plot in (link_plot, trim_plot, loop_plot, startup_plot, model_plot, cmti_plot):
         plot(run, out)
 
 

@@ -16,7 +16,7 @@ A ground step between the transmitter and the receiver drives the barrier's C dV
 
 ## 1. Results
 
-The table lists every row of the specification and the project's own rows, from the CI run of 2026-12-21 (`.ci/run` on a fresh clone of commit 09575f4, `signoff run` on both configurations). Every transistor figure comes from the extracted core (`olexa_core`, drawn) with the other blocks as schematics with estimated wire loads and junction areas; the model rows come from the real-number model with the parameters of that corner's block runs, and the flow rows from the sequencer's routed layout. The worst value over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_cold_rhigh) is given, and over 20 fixed-seed mismatch samples where the row asks for them. Sign-off's own table marks these rows "on the schematic" because the other blocks stay schematics; each run's `cells.spice` holds the core's extraction. CI took 27 min 36 s of wall time and 174 min of CPU time (user and system) on 8 cores.
+The table lists every row of the specification and the project's own rows, from the CI run of 2026-12-21 (`.ci/run` on a fresh clone of commit ad9f04d, `signoff run` on both configurations). Every transistor figure comes from the extracted core (`olexa_core`, drawn) with the other blocks as schematics with estimated wire loads and junction areas, the clamp and event block `olexa_cmr` among them; the model rows come from the real-number model with the parameters of that corner's block runs, and the flow rows from the sequencer's routed layout. The worst value over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_cold_rhigh) is given, and over 20 fixed-seed mismatch samples where the row asks for them. Sign-off's own table marks these rows "on the schematic" because the other blocks stay schematics; each run's `cells.spice` holds the core's extraction. CI took 49 min 47 s of wall time and 318 min of CPU time (user and system) on 8 cores. That is over the 200 CPU-minutes that let a 2-core machine finish within its 120 minutes: the 44 ground-step runs added about 45 CPU-minutes, and the new blocks in every channel run (the centre-tap clamp and event detector, the output hold and its data delay) made each transistor run about a fifth slower (doc/notes/ci-cpu-budget.md).
 
 The table below gives each row's worst figure and its status.
 
@@ -24,18 +24,18 @@ The table below gives each row's worst figure and its status.
 |---|---|---|---|---|
 | link_tt | bit errors, tt | 0 | 0 | met, extracted core |
 | link_errors | bit errors | 0 | 0 | met, extracted core |
-| link_input | carrier at the gates (mV peak) | 49.81 to 49.92 | 47 to 50 | met, extracted core |
-| tpd_rise | delay, output rising (ns) | 1.78 (ss_hot) | 5 | met, extracted core |
-| tpd_fall | delay, output falling (ns) | 2.26 (ss_cold) | 5 | met, extracted core |
-| pwd | pulse-width distortion (ns) | 1.32 (ff_cold_rhigh) | 1.5 | met, extracted core |
-| offset_residual | residual after trim (mV) | -0.91 to 1.44 | ±2 | met, extracted core |
-| offset_before_trim | main minus replica (mV) | -33.4 to 23.9 | ±50 | met, extracted core |
+| link_input | carrier at the gates (mV peak) | 49.76 to 49.88 | 47 to 50 | met, extracted core |
+| tpd_rise | delay, output rising (ns) | 2.64 (ss_hot) | 5 | met, extracted core |
+| tpd_fall | delay, output falling (ns) | 2.96 (ss_cold) | 5 | met, extracted core |
+| pwd | pulse-width distortion (ns) | 1.17 (ff_cold_rhigh) | 1.5 | met, extracted core |
+| offset_residual | residual after trim (mV) | -1.31 to 1.46 | ±2 | met, extracted core |
+| offset_before_trim | main minus replica (mV) | -30.6 to 14.0 | ±50 | met, extracted core |
 | trim_cycles | enable to ready (cycles) | 59 | 64 | met, RTL |
-| loop_phase_margin | replica loop (degrees) | 76.3 (ss_cold) | ≥ 50 | met, extracted core |
+| loop_phase_margin | replica loop (degrees) | 58.8 (ff_cold_rhigh) | ≥ 50 | met, extracted core |
 | dac_reference_phase_margin | DAC reference loop (degrees) | 78.9 (ss_hot) | ≥ 50 | met, schematic |
-| loop_settling | enable to ct within 1% (ns) | 197 | 300 | met, extracted core |
-| supply_current | tt, 100 Mb/s (mA) | 1.08 | 3 | met, extracted core |
-| model_delay | model against transistors, worse delay (%) | 5.93 (ss_cold) | 15 | met, model and extracted core |
+| loop_settling | enable to ct within 1% (ns) | 240 (ss_cold) | 300 | met, extracted core |
+| supply_current | tt, 100 Mb/s (mA) | 1.11 | 3 | met, extracted core |
+| model_delay | model against transistors, worse delay (%) | 5.40 (tt) | 15 | met, model and extracted core |
 | logic_bench | failed checks | 0 | 0 | met, RTL |
 | logic_reset | unknown outputs after reset | 0 | 0 | met, RTL |
 | flow_setup | setup slack, slow and fast corners, 5% derate (ns) | 13.90 (slow) | ≥ 0 | met, routed sequencer |
@@ -43,19 +43,22 @@ The table below gives each row's worst figure and its status.
 | flow_violations | routing and antenna violations | 0 | 0 | met, routed sequencer |
 | stretch_35mv | bit errors at 35 mV (stretch) | 0 | 0 | met, extracted core |
 | stretch_200mbps | model at 200 Mb/s (stretch) | 0 | 0 | met, model |
-| model_tpd | model's largest delay over PRBS7 (ns) | 2.40 (ss_cold) | 5 | met, model |
-| model_pwd | model's distortion over PRBS7 (ns) | 1.36 (ff_cold_rhigh) | 1.5 | met, model |
+| model_tpd | model's largest delay over PRBS7 (ns) | 3.03 (ss_cold) | 5 | met, model |
+| model_pwd | model's distortion over PRBS7 (ns) | 1.28 (ff_cold_rhigh) | 1.5 | met, model |
 | link_offset_extremes | bit errors with ±50 mV offset at dp, tt | 0 | 0 | met, extracted core |
 | link_drifted_errors | bit errors at threshold codes 4 and 8 | 0 | 0 | met, extracted core |
-| link_drifted_tpd_rise | rising delay at codes 4 and 8 (ns) | 2.06 (ss_hot) | 5 | met, extracted core |
-| link_drifted_tpd_fall | falling delay at codes 4 and 8 (ns) | 2.71 (ss_cold) | 5 | met, extracted core |
-| link_drifted_pwd | distortion at codes 4 and 8 (ns) | 1.92 (ff_cold_rhigh) | 1.5 | pending: code 4 at ss_cold and ff_cold_rhigh |
-| trim_drift_cold | residual at 125 C after a trim at ss_cold (mV) | -3.10 to 7.18 | ±4 | pending: baseband offset drift |
-| trim_drift_hot | residual at -40 C after a trim at ss_hot (mV) | -10.93 to 5.77 | ±4 | pending: baseband offset drift |
+| link_drifted_tpd_rise | rising delay at codes 4 and 8 (ns) | 2.92 (ss_hot) | 5 | met, extracted core |
+| link_drifted_tpd_fall | falling delay at codes 4 and 8 (ns) | 3.29 (ss_hot) | 5 | met, extracted core |
+| link_drifted_pwd | distortion at codes 4 and 8 (ns) | 1.51 (ff_cold_rhigh) | 1.5 | pending: code 4 at ff_cold_rhigh |
+| trim_drift_cold | residual at 125 C after a trim at ss_cold (mV) | -4.73 to 5.85 | ±4 | pending: baseband offset drift |
+| trim_drift_hot | residual at -40 C after a trim at ss_hot (mV) | -8.51 to 6.51 | ±4 | pending: baseband offset drift |
+| cmti_upsets | output crossings in a ground step, 0.1 and 100 kV/us | 2 (13 of 40 cases) | 0 | pending: 12 slow steps and one fast step at ss_cold |
+| cmti_oxide | gp, gn, ct beyond the rails in the step (V) | 0.299 (ss_cold) | 0.3 | met, extracted core |
+| cmti_200 | output crossings at 200 kV/us, tt (stretch) | 0 | 0 | met, extracted core |
 
-The channel's configuration ended SIGNOFF OPEN and the core's own configuration SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, the loop row met on Magic's extraction, the planted layout fault caught). All three planted faults of the channel were caught: the DAC reference compensation slip fails its phase margin row, the slicer tail mirror slip fails the model's distortion row, and ready on the load edge fails the sequencer's bench. The open items, with their reasons, best figures and recorded attempts, are in `signoff/pending`: the two trim drift rows and the distortion at threshold code 4 at two corners. The datasheet is `doc/datasheet.md`, the review record `doc/design_review.rst`, and each design failure met so far has a note in `doc/notes/`.
+The channel's configuration ended SIGNOFF OPEN and the core's own configuration SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, the loop row met on Magic's extraction, the planted layout fault caught). All three planted faults of the channel were caught: the DAC reference compensation slip fails its phase margin row, the slicer tail mirror slip fails the model's distortion row, and ready on the load edge fails the sequencer's bench. The open items, with their reasons, best figures and recorded attempts, are in `signoff/pending`: the two trim drift rows, the distortion at threshold code 4 at ff_cold_rhigh, the ground steps that still upset the output (12 of the 20 cases at 0.1 kV/us, one of them at tt, and a negative 100 kV/us step with the output high at ss_cold, where the output drops for 42 ns once the hold releases 125 ns after the step, before the centre tap has recovered), and the drawing of `olexa_cmr`. The datasheet is `doc/datasheet.md`, the review record `doc/design_review.rst`, and each design failure met so far has a note in `doc/notes/`.
 
-The sequencer draws 68 uA at the slow corner and 81 uA at the fast corner at 50 MHz (the flow's power report with default activity), beside the channel's 1.08 mA at tt. `make sweep` (outside CI) recorded 28 points on the extracted core, every one without bit errors; its tables are in `doc/sweep/`.
+The sequencer draws 68 uA at the slow corner and 81 uA at the fast corner at 50 MHz (the flow's power report with default activity), beside the channel's 1.11 mA at tt. `make sweep` (outside CI) recorded 28 points on the extracted core of the design before the OTA drove the centre tap (commit 09575f4), every one without bit errors; its tables are in `doc/sweep/` and were not run again on this design.
 
 ## 2. Use
 

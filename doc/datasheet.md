@@ -2,9 +2,9 @@
 
 ## 1. Description
 
-Olexa receives on-off-keyed data from DC to 100 Mb/s on a 2.4 GHz carrier through a lumped isolation transformer and gives a CMOS output that drives 1 pF. A replica-biased envelope detector sets its own zero-carrier reference, so the slicing level tracks process, supply and temperature, and a trim sequencer nulls the offset of the whole path after enable. The output holds its state through ground steps of 100 kV/us across the barrier (section 9). The design uses only nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 of the SKY130 kit, and the sequencer is built from sky130_fd_sc_hd cells.
+Olexa receives on-off-keyed data from DC to 100 Mb/s on a 2.4 GHz carrier through a lumped isolation transformer and gives a CMOS output that drives 1 pF. A replica-biased envelope detector sets its own zero-carrier reference, so the slicing level tracks process, supply and temperature, and a trim sequencer nulls the offset of the whole path after enable. The output holds its state through ground steps of 100 kV/us across the barrier in 19 of the 20 cases simulated (sections 5 and 9). The design uses only nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 of the SKY130 kit, and the sequencer is built from sky130_fd_sc_hd cells.
 
-The detector, replica and OTA core (`olexa_core`) is drawn and extracted. Each figure below names its source: the extracted core (with the other blocks as schematics with junction areas and estimated wire loads), a schematic, the real-number model or the sequencer's routed layout. Figures marked CI come from the CI run of 2026-12-21 (`.ci/run` on a fresh clone, `signoff run signoff/olexa.toml`); the sweep figures come from `make sweep` of 2026-12-21 on the same design.
+The detector, replica and OTA core (`olexa_core`) is drawn and extracted. Each figure below names its source: the extracted core (with the other blocks as schematics with junction areas and estimated wire loads), a schematic, the real-number model or the sequencer's routed layout. Figures marked CI come from the CI run of 2026-12-21 (`.ci/run` on a fresh clone of commit ad9f04d, `signoff run signoff/olexa.toml`). The sweep and noise figures come from runs of 2026-12-21 on commit 09575f4, the design before the OTA drove the centre tap.
 
 ## 2. Block diagram
 
@@ -57,30 +57,32 @@ The table gives the figures at each corner: tt is 1.80 V and 27 C, ss_hot 1.62 V
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh | limit | source |
 |---|---|---|---|---|---|---|---|
-| bit errors, one PRBS7 period | 0 | 0 | 0 | 0 | 0 | 0 | extracted core, CI |
-| carrier at the gates (mV) | 49.81 | 49.82 | 49.92 | 49.87 | 49.90 | 47 to 50 | extracted core, CI |
-| delay, output rising (ns) | 1.21 | 1.78 | 1.26 | 0.81 | 0.82 | 5 | extracted core, CI |
-| delay, output falling (ns) | 1.73 | 2.04 | 2.26 | 1.52 | 2.12 | 5 | extracted core, CI |
-| pulse-width distortion (ns) | 0.52 | 0.26 | 1.01 | 0.72 | 1.32 | 1.5 | extracted core, CI |
-| bit errors, threshold codes 4 and 8 | 0 | 0 | 0 | 0 | 0 | 0 | extracted core, CI |
-| rising delay, codes 4 and 8 (ns) | 1.11 to 1.31 | 1.55 to 2.06 | 1.17 to 1.34 | 0.69 to 0.91 | 0.72 to 0.91 | 5 | extracted core, CI |
-| falling delay, codes 4 and 8 (ns) | 1.51 to 2.01 | 1.74 to 2.43 | 2.02 to 2.71 | 1.36 to 1.75 | 1.85 to 2.62 | 5 | extracted core, CI |
-| distortion, code 4 (ns) | 0.91 | 0.89 | 1.54 | 1.07 | 1.92 | 1.5 | extracted core, CI |
-| distortion, code 8 (ns) | 0.20 | 0.33 | 0.69 | 0.46 | 0.95 | 1.5 | extracted core, CI |
-| offset before trim (mV) | -29.3 to 12.4 | -27.4 to 13.7 | -28.2 to 23.9 | -33.4 to 13.2 | not run | ±50 | extracted core, CI, 20 samples |
-| residual offset after trim (mV) | -0.91 to 0.84 | -0.90 to 0.68 | -0.83 to 0.94 | -0.88 to 1.44 | not run | ±2 | extracted core, CI, 20 samples |
-| replica loop margin (degrees) | 77.3 | 80.1 | 76.3 | 76.5 | 82.3 | ≥ 50 | extracted core, CI |
-| DAC reference margin (degrees) | 79.5 | 78.9 | 82.3 | 80.7 | 81.4 | ≥ 50 | schematic (bias block alone), CI |
-| enable to ct settled (ns) | 97 | 85 | 197 | 110 | 111 | 300 | extracted core, CI |
-| bit errors at 35 mV (stretch) | 0 | 0 | 0 | 0 | 0 | 0 | extracted core, CI |
-| supply current (mA) | 1.08 | 0.99 | 0.98 | 1.13 | 1.06 | 3 at tt | extracted core, CI |
-| dp with no carrier (V) | 1.19 | 0.90 | 0.97 | 1.44 | 1.29 | none | extracted core, CI |
-| model against transistors, worse delay (%) | 5.5 | 3.4 | 5.9 | 4.9 | 5.4 | 15 | model and extracted core, CI |
-| model's largest delay, PRBS7 (ns) | 1.78 | 2.08 | 2.40 | 1.60 | 2.14 | 5 | model, CI |
-| model's distortion, PRBS7 (ns) | 0.63 | 0.24 | 1.21 | 0.81 | 1.36 | 1.5 | model, CI |
-| model bit errors at 200 Mb/s (stretch) | 0 | 0 | 0 | 0 | 0 | 0 | model, CI |
+| bit errors, one PRBS7 period | 0 | 0 | 0 | 0 | 0 | 0 | extracted core, CI run of 2026-12-21 (commit ad9f04d) |
+| carrier at the gates (mV) | 49.85 | 49.76 | 49.88 | 49.81 | 49.80 | 47 to 50 | extracted core, CI run of 2026-12-21 (commit ad9f04d) |
+| delay, output rising (ns) | 1.68 | 2.64 | 2.22 | 1.15 | 1.18 | 5 | extracted core, CI run of 2026-12-21 (commit ad9f04d) |
+| delay, output falling (ns) | 2.23 | 2.90 | 2.96 | 1.74 | 2.34 | 5 | extracted core, CI run of 2026-12-21 (commit ad9f04d) |
+| pulse-width distortion (ns) | 0.54 | 0.27 | 0.75 | 0.59 | 1.17 | 1.5 | extracted core, CI run of 2026-12-21 (commit ad9f04d) |
+| bit errors, threshold codes 4 and 8 | 0 | 0 | 0 | 0 | 0 | 0 | extracted core, CI run of 2026-12-21 (commit ad9f04d) |
+| rising delay, codes 4 and 8 (ns) | 1.57 to 1.78 | 2.40 to 2.92 | 2.14 to 2.29 | 1.04 to 1.23 | 1.09 to 1.27 | 5 | extracted core, CI run of 2026-12-21 (commit ad9f04d) |
+| falling delay, codes 4 and 8 (ns) | 2.01 to 2.49 | 2.60 to 3.29 | 2.80 to 3.20 | 1.61 to 1.90 | 2.15 to 2.60 | 5 | extracted core, CI run of 2026-12-21 (commit ad9f04d) |
+| distortion, code 4 (ns) | 0.93 | 0.90 | 1.06 | 0.87 | 1.51 | 1.5 | extracted core, CI run of 2026-12-21 (commit ad9f04d) |
+| distortion, code 8 (ns) | 0.23 | 0.34 | 0.51 | 0.38 | 0.89 | 1.5 | extracted core, CI run of 2026-12-21 (commit ad9f04d) |
+| offset before trim (mV) | -26.9 to 12.5 | -24.9 to 14.0 | -17.5 to 12.6 | -30.6 to 12.3 | not run | ±50 | extracted core, CI run of 2026-12-21 (commit ad9f04d), 20 samples |
+| residual offset after trim (mV) | -0.92 to 1.03 | -0.76 to 0.84 | -1.31 to 0.85 | -1.01 to 1.46 | not run | ±2 | extracted core, CI run of 2026-12-21 (commit ad9f04d), 20 samples |
+| replica loop margin (degrees) | 62.7 | 64.0 | 61.7 | 65.2 | 58.8 | ≥ 50 | extracted core, CI run of 2026-12-21 (commit ad9f04d) |
+| DAC reference margin (degrees) | 79.5 | 78.9 | 82.3 | 80.7 | 81.4 | ≥ 50 | schematic (bias block alone), CI run of 2026-12-21 (commit ad9f04d) |
+| enable to ct settled (ns) | 115 | 111 | 240 | 131 | 129 | 300 | extracted core, CI run of 2026-12-21 (commit ad9f04d) |
+| bit errors at 35 mV (stretch) | 0 | 0 | 0 | 0 | 0 | 0 | extracted core, CI run of 2026-12-21 (commit ad9f04d) |
+| supply current (mA) | 1.11 | 1.01 | 1.00 | 1.17 | 1.10 | 3 at tt | extracted core, CI run of 2026-12-21 (commit ad9f04d) |
+| dp with no carrier (V) | 1.19 | 0.91 | 0.97 | 1.45 | 1.29 | none | extracted core, CI run of 2026-12-21 (commit ad9f04d) |
+| output held through a 100 kV/us ground step (cases of 4) | 4 | 4 | 3 | 4 | 4 | 4 | extracted core, `olexa_cmr` schematic, CI run of 2026-12-21 (commit ad9f04d) |
+| largest excursion of gp, gn, ct beyond the rails, 0.1 and 100 kV/us (V) | 0.164 | 0.237 | 0.299 | 0.111 | 0.0767 | 0.3 | extracted core, `olexa_cmr` schematic, CI run of 2026-12-21 (commit ad9f04d) |
+| model against transistors, worse delay (%) | 5.4 | 0.52 | 4.5 | 3.7 | 4.6 | 15 | model and extracted core, CI run of 2026-12-21 (commit ad9f04d) |
+| model's largest delay, PRBS7 (ns) | 2.24 | 2.88 | 3.03 | 1.78 | 2.40 | 5 | model, CI run of 2026-12-21 (commit ad9f04d) |
+| model's distortion, PRBS7 (ns) | 0.65 | 0.24 | 0.91 | 0.67 | 1.28 | 1.5 | model, CI run of 2026-12-21 (commit ad9f04d) |
+| model bit errors at 200 Mb/s (stretch) | 0 | 0 | 0 | 0 | 0 | 0 | model, CI run of 2026-12-21 (commit ad9f04d) |
 
-The channel's supply current excludes the sequencer, whose logic is not simulated at transistor level. The routed sequencer draws 68 uA at the slow corner (1.60 V) and 81 uA at the fast corner (1.95 V) at 50 MHz, from the flow's power report (section 11), so the whole receive channel draws about 1.15 mA at tt.
+The channel's supply current excludes the sequencer, whose logic is not simulated at transistor level. The routed sequencer draws 68 uA at the slow corner (1.60 V) and 81 uA at the fast corner (1.95 V) at 50 MHz, from the flow's power report (section 11), so the whole receive channel draws about 1.19 mA at tt.
 
 ## 6. Trim
 
@@ -100,29 +102,29 @@ The carrier must stay muted until ready, because the search reads the comparator
 
 ### 6.2 Trim DAC
 
-The detector offset has a part that follows the detector's gm times R_L (threshold-voltage mismatch of the pairs) and a part that is flat in millivolts at dp (loads, baseband, slicer). Each step of the 6-bit code therefore has two shares. An NMOS unit sinks current from ct, which returns through the 500 Ohm centre-tap resistor from ctr, so the main pair's gates move against the replica's exactly as a threshold-voltage offset would; two PMOS units into ctr return the same current, so the OTA output current does not change with the code. A PMOS cell of half a unit sources current into dp. At tt the gate share is 0.84 of the step. Every unit takes its current from vref across a poly resistor, so the gate share is a fixed voltage over temperature and follows the detector gain at dp.
+The detector offset has a part that follows the detector's gm times R_L (threshold-voltage mismatch of the pairs) and a part that is flat in millivolts at dp (loads, baseband, slicer). Each step of the 6-bit code therefore has two shares. The gate share is a floating current from ctr to ct through the 500 Ohm centre-tap resistor. NMOS units sink it from ct and PMOS relief units (two for each NMOS unit) source it into ctr, so the main pair's gates sit below the replica's as a threshold-voltage offset would set them. The OTA drives ct, not ctr, and carries none of this current, so its output current does not change with the code. A PMOS cell of half a unit sources current into dp. At tt the gate share is 0.84 of the step. Every unit takes its current from vref across a poly resistor, so the gate share is a fixed voltage over temperature and follows the detector gain at dp.
 
-The step over the corners, from the trim bench's fit of dp - dn against the code during the search (extracted core, CI), is given below.
+The step over the corners, from the trim bench's fit of dp - dn against the code during the search (extracted core, CI run of 2026-12-21, commit ad9f04d), is given below.
 
 | corner | step (mV), 20 samples |
 |---|---|
-| tt | 1.82 to 1.98 |
-| ss_hot | 1.75 to 1.88 |
+| tt | 1.81 to 1.99 |
+| ss_hot | 1.72 to 1.87 |
 | ss_cold | 2.34 to 2.62 |
-| ff_cold | 2.01 to 2.21 |
+| ff_cold | 1.99 to 2.22 |
 
-The half step is one cell of each share at twice the length and lands at 0.49 to 0.52 of a step at every corner (operating-point design run of the code range on the schematic, outside CI). The largest step error over the code range is 0.09 of a step in the same run.
+The half step is one cell of each share at twice the length and lands at 0.49 to 0.52 of a step at every corner (operating-point design run of the code range on the schematic, outside CI). The largest step error over the code range is 0.09 of a step in the same run. That run was made on the design before the OTA drove the centre tap (commit 09575f4).
 
 ### 6.3 Trim held across the temperature range
 
-A part trimmed at one end of the temperature range and run at the other keeps its code. The drift bench trims on operating points with the sample's own mismatch, then reads the residual offset with the same code at the far end of the range, and back at the trim temperature the detector output repeats to within 0.1 uV, which shows that both temperatures saw one draw. Its figures (extracted core, CI) are below.
+A part trimmed at one end of the temperature range and run at the other keeps its code. The drift bench trims on operating points with the sample's own mismatch, then reads the residual offset with the same code at the far end of the range, and back at the trim temperature the detector output repeats to within 0.1 uV, which shows that both temperatures saw one draw. Its figures (extracted core, CI run of 2026-12-21, commit ad9f04d) are below.
 
 | trim at | read at | residual at the trim temperature (mV) | residual at the far end (mV) | outside 4 mV | shift, mean and spread (mV) |
 |---|---|---|---|---|---|
-| ss_cold, -40 C | 125 C | -0.83 to 0.95 | -3.10 to 7.18 | 4 of 20 | 0.93, 3.05 |
-| ss_hot, 125 C | -40 C | -0.91 to 0.68 | -10.93 to 5.77 | 6 of 20 | -1.30, 4.10 |
+| ss_cold, -40 C | 125 C | -1.14 to 0.95 | -4.73 to 5.85 | 3 of 20 | 0.94, 2.97 |
+| ss_hot, 125 C | -40 C | -0.35 to 0.92 | -8.51 to 6.51 | 8 of 20 | -1.12, 3.87 |
 
-The drift is set by the baseband pairs' offset, which is flat but is corrected mostly by the gate share; with the baseband transistors' mismatch removed the spread of the shift falls from 3.0 to 1.1 mV (design runs, doc/notes). The rows that hold the residual within 4 mV at the far end are open after four recorded attempts. Without mismatch the same bench gives the path's common drift from -40 C to 125 C: 1.9 mV at tt, 1.0 mV at ss_cold, 7.2 mV at ff_cold and 5.0 mV at ff_cold_rhigh (design run on the extracted core, outside CI); the ff figure is not traced yet. The seed-1 case that first showed the drift (tt, 1.8 V, `make trim MISMATCH=1 SEED=1`, schematic) finds code 37 at -40 C and 38 at 125 C; held at the other end, the link gives the figures below (`bench/link_held.sp`, outside CI, schematic).
+The drift is set by the baseband pairs' offset, which is flat but is corrected mostly by the gate share; with the baseband transistors' mismatch removed the spread of the shift falls from 3.0 to 1.1 mV (design runs, doc/notes). The rows that hold the residual within 4 mV at the far end are open after four recorded attempts. Without mismatch the same bench gives the path's common drift from -40 C to 125 C: 1.9 mV at tt, 1.0 mV at ss_cold, 7.2 mV at ff_cold and 5.0 mV at ff_cold_rhigh (design run on the extracted core, outside CI); the ff figure is not traced yet. These design runs and the seed-1 runs below were made on the design before the OTA drove the centre tap (commit 09575f4). The seed-1 case that first showed the drift (tt, 1.8 V, `make trim MISMATCH=1 SEED=1`, schematic) finds code 37 at -40 C and 38 at 125 C; held at the other end, the link gives the figures below (`bench/link_held.sp`, outside CI, schematic).
 
 | run | code | errors | rising delay (ns) | falling delay (ns) | distortion (ns) |
 |---|---|---|---|---|---|
@@ -135,7 +137,7 @@ The kit models mismatch of nfet_01v8 as a threshold-voltage term only. Current-f
 
 ## 7. Threshold
 
-The threshold code thr[3:0] drives its own current cells on dp, outside the 6-bit trim code, so a trim code near either end never cuts the threshold. One step is 2 mV referred to the detector output (1.94 to 1.99 mV over the five corners, model bench levels run, CI); the default is 6 (12 mV). With thr = 0 the idle output is undefined, so 1 is the least usable code. The link is run at codes 4 and 8 as well, which stand for a trim drift of 4 mV either way (section 5). Distortion follows the threshold's share of the detector swing, so it rises as the threshold nears the idle level and as the carrier grows (section 14, amplitude curve).
+The threshold code thr[3:0] drives its own current cells on dp, outside the 6-bit trim code, so a trim code near either end never cuts the threshold. One step is 2 mV referred to the detector output (1.93 to 1.99 mV over the five corners, model bench levels run, CI); the default is 6 (12 mV). With thr = 0 the idle output is undefined, so 1 is the least usable code. The link is run at codes 4 and 8 as well, which stand for a trim drift of 4 mV either way (section 5). Distortion follows the threshold's share of the detector swing, so it rises as the threshold nears the idle level and as the carrier grows (section 14, amplitude curve).
 
 ## 8. Output
 
@@ -145,11 +147,20 @@ dout is the comparator output gated by ready, through a tapered inverter chain t
 
 A step of the transmitter's ground against the receiver's drives the barrier capacitance's C dV/dt (0.25 pF in the coupler model) through the secondary into the centre tap: 25 uA at 0.1 kV/us and 25 mA at 100 kV/us. The OTA of the bias loop drives the centre tap, so that current returns to it and moves the main and replica gates together rather than against each other. Two source-follower clamps in `olexa_cmr` keep the centre tap and the gates within 0.3 V of the rails at 25 mA, and small copies of them flag a step once the centre tap passes either clamp's onset (about 0.1 V and 1.1 V). The flag closes the output latch within a few hundred picoseconds, ahead of the comparator's own response, which reaches the latch 0.3 ns late. The output then stays at its last value for the step and about 100 ns after the flag falls, while the bias loop brings the centre tap back. A data edge that arrives during a step or the hold is delayed to the end of the hold; in a gate driver the ground step follows the data edge by the driver's own delay, so a held edge costs nothing in use.
 
-The cmti bench trims the receiver as the link bench does, holds the carrier on (output high) or off (output low) from before the step, and ramps the transmitter's ground at the given slew by 1 kV or for 100 ns, whichever is shorter. It counts dout crossings from the step to 200 ns after it, plus one if ready falls, and reads the largest excursion of gp, gn and ct beyond the rails. The table gives its figures at 100 kV/us and 0.1 kV/us (extracted core, `olexa_cmr` schematic, CI).
+The cmti bench trims the receiver as the link bench does, holds the carrier on (output high) or off (output low) from before the step, and ramps the transmitter's ground at the given slew by 1 kV or for 100 ns, whichever is shorter. It counts dout crossings from the step to 200 ns after it, plus one if ready falls, and reads the largest excursion of gp, gn and ct beyond the rails. The table gives the output crossings at 100 kV/us and 0.1 kV/us and, where the output was held, the hold time counted from the step's start (extracted core, `olexa_cmr` schematic, CI run of 2026-12-21, commit ad9f04d). The largest excursion beyond the rails is in section 5.
 
-CMTI_TABLE
+| slew (kV/us) | output | step | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh |
+|---|---|---|---|---|---|---|---|
+| 100 | low | positive | 0, held 114 ns | 0, held 163 ns | 0, held 135 ns | 0, held 82 ns | 0, held 133 ns |
+| 100 | low | negative | 0, held 114 ns | 0, held 164 ns | 0, held 135 ns | 0, held 84 ns | 0, held 135 ns |
+| 100 | high | positive | 0, held 114 ns | 0, held 163 ns | 0, held 135 ns | 0, held 82 ns | 0, held 133 ns |
+| 100 | high | negative | 0, held 114 ns | 0, held 164 ns | 2, held 135 ns | 0, held 83 ns | 0, held 135 ns |
+| 0.1 | low | positive | 2 | 2 | 2 | 2 | 2 |
+| 0.1 | low | negative | 0 | 0 | 0 | 2 | 2 |
+| 0.1 | high | positive | 0 | 2 | 2 | 0 | 0 |
+| 0.1 | high | negative | 0 | 2 | 2 | 2 | 0 |
 
-The channel holds its output through every fast step at every corner. Slow steps of the positive sign with the output low are still read as carrier: the centre tap ramps at about 6 mV/ns until the loop answers, and the replica gates, behind 500 Ohm and their own gate capacitance, lag it by about 0.25 ns, which is 1 to 2 mV at the gates, against a threshold there of about 1 mV. `make cmti` finds the highest slew without an upset for each state and sign by climbing a grid from 0.01 kV/us to the first upset and bisecting that interval:
+The channel holds its output through 19 of the 20 fast steps over the five corners. At ss_cold a negative fast step with the output high drops the output for 42 ns when the hold releases 125 ns after the step, because the bias loop has not yet brought the centre tap back from the lower clamp. Slow steps are still read as carrier in 12 of the 20 cases: the centre tap ramps at about 6 mV/ns until the loop answers, and the replica gates, behind 500 Ohm and their own gate capacitance, lag it by about 0.25 ns, which is 1 to 2 mV at the gates, against a threshold there of about 1 mV. `make cmti` finds the highest slew without an upset for each state and sign by climbing a grid from 0.01 kV/us to the first upset and bisecting that interval:
 
 CMTI_SEARCH
 
@@ -166,36 +177,36 @@ The SystemVerilog model (`model/`, one block a file) follows the signal path at 
 
 The detector's pole carries the coupler's envelope response too, because the block run drives the detector through the coupler. The model bench (`bench/model.py`) takes every parameter from block runs at the corner it is given, through sign-off's header and netlist, on the extracted core. A run on operating points finds the trim code as the sequencer does and reads the trip level, the trim step (codes 24 to 40) and the threshold step (code 6). A carrier step of 25 ns into the channel held at that code gives the detector's gain and its two time constants, fitted to dp - dn after a mean over one carrier period. The baseband and the slicer with its buffer, driven with the recorded dp and dn, give the baseband pole and the slicer's delay from the crossing of its own trip level to dout at half supply. A 16-bit pattern (runs of seven, three, two and one of either level) through the whole channel with its cosimulated sequencer gives the reference delays, and the model with the sequencer's RTL then runs the same bits, one PRBS7 period at 100 Mb/s and one at 200 Mb/s.
 
-The parameters that the CI run took at each corner are given below.
+The parameters that the CI run of 2026-12-21 (commit ad9f04d) took at each corner are given below. The slicer's delays include the output buffer's 0.3 ns data delay.
 
 | parameter | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh |
 |---|---|---|---|---|---|
-| trim code found on operating points / by the sequencer | 33 / 33 | 32 / 32 | 31 / 31 | 34 / 34 | 33 / 33 |
-| carrier at the gates (mV) | 49.53 | 49.46 | 49.53 | 49.66 | 49.65 |
-| detector swing (mV) | 35.6 | 26.8 | 58.5 | 49.4 | 64.1 |
-| DET_GAIN (mV per mV²) | 0.0145 | 0.0109 | 0.0238 | 0.0200 | 0.0260 |
-| DET_TAU_RISE_NS | 0.84 | 1.00 | 0.76 | 0.66 | 0.88 |
-| DET_TAU_FALL_NS | 0.83 | 0.98 | 0.72 | 0.65 | 0.85 |
-| baseband gain | 15.0 | 12.6 | 15.4 | 14.1 | 17.1 |
-| BB_TAU_NS | 0.126 | 0.172 | 0.134 | 0.094 | 0.113 |
-| OFFSET_MV (trip level at code 32) | -2.28 | -1.10 | 0.12 | -5.65 | -4.37 |
-| STEP_MV | 1.87 | 1.79 | 2.41 | 2.05 | 2.56 |
-| THRESHOLD_STEP_MV | 1.96 | 1.99 | 1.98 | 1.95 | 1.94 |
-| DELAY_RISE_NS | 0.60 | 1.02 | 0.86 | 0.47 | 0.45 |
-| DELAY_FALL_NS | 0.81 | 1.13 | 1.08 | 0.58 | 0.57 |
+| trim code found on operating points / by the sequencer | 32 / 32 | 31 / 31 | 31 / 31 | 34 / 34 | 32 / 32 |
+| carrier at the gates (mV) | 49.69 | 49.42 | 49.44 | 49.69 | 49.58 |
+| detector swing (mV) | 35.2 | 26.1 | 57.5 | 48.8 | 63.6 |
+| DET_GAIN (mV per mV²) | 0.0142 | 0.0107 | 0.0235 | 0.0198 | 0.0259 |
+| DET_TAU_RISE_NS | 0.77 | 0.96 | 0.69 | 0.63 | 0.78 |
+| DET_TAU_FALL_NS | 0.76 | 0.95 | 0.67 | 0.61 | 0.77 |
+| baseband gain | 15.0 | 12.9 | 16.0 | 14.3 | 17.1 |
+| BB_TAU_NS | 0.125 | 0.172 | 0.136 | 0.094 | 0.114 |
+| OFFSET_MV (trip level at code 32) | -1.19 | 0.28 | 2.27 | -4.42 | -2.24 |
+| STEP_MV | 1.87 | 1.78 | 2.41 | 2.05 | 2.56 |
+| THRESHOLD_STEP_MV | 1.96 | 1.99 | 1.98 | 1.95 | 1.93 |
+| DELAY_RISE_NS | 1.10 | 1.85 | 1.76 | 0.77 | 0.82 |
+| DELAY_FALL_NS | 1.29 | 1.95 | 1.92 | 0.88 | 0.95 |
 
-The model's agreement with the transistors, and its own figures, are given below (CI).
+The model's agreement with the transistors, and its own figures, are given below (CI run of 2026-12-21, commit ad9f04d).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh | limit |
 |---|---|---|---|---|---|---|
-| transistors, 16 bits, rising / falling delay (ns) | 1.21 / 1.72 | 1.78 / 2.04 | 1.26 / 2.26 | 0.81 / 1.52 | 0.82 / 2.11 | 5 |
-| model, 16 bits, rising / falling delay (ns) | 1.14 / 1.78 | 1.84 / 2.08 | 1.19 / 2.40 | 0.79 / 1.60 | 0.78 / 2.14 | none |
-| delay error, worse edge (%) | 5.5 | 3.4 | 5.9 | 4.9 | 5.4 | 15 |
-| model, PRBS7 at 100 Mb/s, largest delay (ns) | 1.78 | 2.08 | 2.40 | 1.60 | 2.14 | 5 |
-| model, PRBS7 at 100 Mb/s, distortion (ns) | 0.63 | 0.24 | 1.21 | 0.81 | 1.36 | 1.5 |
+| transistors, 16 bits, rising / falling delay (ns) | 1.68 / 2.22 | 2.64 / 2.90 | 2.22 / 2.96 | 1.15 / 1.74 | 1.18 / 2.34 | 5 |
+| model, 16 bits, rising / falling delay (ns) | 1.59 / 2.24 | 2.64 / 2.88 | 2.12 / 3.03 | 1.11 / 1.78 | 1.12 / 2.40 | none |
+| delay error, worse edge (%) | 5.4 | 0.52 | 4.5 | 3.7 | 4.6 | 15 |
+| model, PRBS7 at 100 Mb/s, largest delay (ns) | 2.24 | 2.88 | 3.03 | 1.78 | 2.40 | 5 |
+| model, PRBS7 at 100 Mb/s, distortion (ns) | 0.65 | 0.24 | 0.91 | 0.67 | 1.28 | 1.5 |
 | model, PRBS7 at 200 Mb/s, bit errors | 0 | 0 | 0 | 0 | 0 | 0 (stretch) |
 
-The model's falling delay at ss_cold, the case where a model without the detector's pole came out 25 to 40% short, is within 6% (2.40 against 2.26 ns) of the transistors. The planted slip in the slicer's tail mirror (a tenth of its current) moves the slicer's falling delay from 0.81 to 2.50 ns at tt, and the model's distortion with it, from 0.63 to 1.97 ns, past the 1.5 ns row; the model followed the faulted transistors within 3.5% (design run, outside CI).
+The model's falling delay at ss_cold, the case where a model without the detector's pole came out 25 to 40% short, is within 3% (3.03 against 2.96 ns) of the transistors. The planted slip in the slicer's tail mirror (a tenth of its current) moves the slicer's falling delay from 0.81 to 2.50 ns at tt, and the model's distortion with it, from 0.63 to 1.97 ns, past the 1.5 ns row; the model followed the faulted transistors within 3.5% (design run outside CI, on the design before the OTA drove the centre tap).
 
 ## 11. Sequencer implementation
 
@@ -215,21 +226,21 @@ The power comes from the flow's own report with OpenSTA's default activity (inpu
 
 ## 12. Noise
 
-Detector-output noise is an estimate from a `.noise` run: ngspice has no periodic noise analysis, and its devices are silent in a transient, so no link run contains it. The noise bench holds the channel at code 32 with the default threshold, with the coupler's primary in its 50 Ohm source, and integrates the noise at dp - dn from 1 MHz to 5 GHz (`signoff sim signoff/olexa.toml noise --corner tt,ss_hot,ss_cold,ff_cold,ff_cold_rhigh`, extracted core, 2026-12-21; no row reads it, so CI does not run it). The estimate is 1.21 mV rms at tt, 1.39 at ss_hot, 1.30 at ss_cold, 1.15 at ff_cold and 1.32 at ff_cold_rhigh, against the 12 mV default threshold and 24 to 64 mV of swing.
+Detector-output noise is an estimate from a `.noise` run: ngspice has no periodic noise analysis, and its devices are silent in a transient, so no link run contains it. The noise bench holds the channel at code 32 with the default threshold, with the coupler's primary in its 50 Ohm source, and integrates the noise at dp - dn from 1 MHz to 5 GHz (`signoff sim signoff/olexa.toml noise --corner tt,ss_hot,ss_cold,ff_cold,ff_cold_rhigh`, extracted core). No row reads it, so CI does not run it. These figures come from the design before the OTA drove the centre tap (2026-12-21, commit 09575f4), and the noise bench was not rerun on the present design. The estimate was 1.21 mV rms at tt, 1.39 at ss_hot, 1.30 at ss_cold, 1.15 at ff_cold and 1.32 at ff_cold_rhigh, against the 12 mV default threshold and 24 to 64 mV of swing.
 
 ## 13. Drawn core
 
 The core is drawn by `layout/olexa_core.py` (klayout.db) and signed off by its own configuration, which runs DRC in KLayout and Magic, LVS by netgen and capacitance extraction, and the replica loop's phase margin on the extracted core at tt, ss_hot and ff_cold.
 
-The core's sign-off run in CI gave the figures below. The channel's runs, on the same extraction with the fingers joined, gave loop margins within 0.1 degree of these.
+The core was redrawn so that XM8 and XM10, the OTA's output devices, drain onto ct. The core's sign-off in the CI run of 2026-12-21 (commit ad9f04d) gave the figures below. The wiring capacitance was not read again in this run and is kept from the previous CI run, on the core as drawn before.
 
 | item | value |
 |---|---|
-| size | 86.75 um by 93.43 um (8105 um2 by LVS) |
+| size | 8105 um2 by LVS |
 | DRC, KLayout and Magic | clean |
 | LVS, netgen | match |
-| wiring capacitance added by the extraction | 594 fF |
-| replica loop margin on Magic's extraction, tt, ss_hot, ff_cold (degrees) | 77.3, 80.0, 76.5 |
+| wiring capacitance added by the extraction | 594 fF, previous CI run |
+| replica loop margin on Magic's extraction, tt, ss_hot, ff_cold (degrees) | 62.7, 64.2, 65.0 |
 | planted layout fault (main drains strapped to the replica's drain line) | caught by LVS |
 
 The four detector devices are split into 5 um fingers in two rows of common-centroid units with dummies at both ends, with their cascodes beside them. The two loads and the reference segments are one interdigitated array of identical segments, and the OTA input pair is interdigitated. The channel's configuration simulates Magic's extraction with each transistor's fingers joined into one device (`layout/merge_fingers.py`), which keeps every wiring capacitor and runs 2.5 times faster.
@@ -238,7 +249,7 @@ The four detector devices are split into 5 um fingers in two rows of common-cent
 
 ## 14. Curves
 
-The curves from the CI run are drawn by `doc/plots.py` from its data files, on the extracted core.
+The curves from the CI run of 2026-12-21 (commit ad9f04d) are drawn by `doc/plots.py` from its data files, on the extracted core.
 
 ![PRBS7 at tt](link_tt.png)
 
@@ -250,7 +261,9 @@ The curves from the CI run are drawn by `doc/plots.py` from its data files, on t
 
 ![Model against the transistors at tt and ss_cold](model_agreement.png)
 
-The sweep curves are drawn by `doc/sweep_plots.py` from `doc/sweep/temperature.csv` and `doc/sweep/amplitude.csv`, written by `make sweep` (`python3 bench/sweep.py -j 8`, 28 points, extracted core, 16 min on 8 cores). Every point received its PRBS7 period without error. Over temperature at 49 mV the worst delay is 1.91 ns at tt and 2.28 ns at ss and 1.62 V, the distortion at most 1.01 ns, and the supply current 0.98 to 1.12 mA. Against carrier amplitude the distortion stays within 1.5 ns from 42 to 63 mV at ss_cold and ss_hot; at 35 mV and ss_hot, where the 13.8 mV swing barely clears the 12 mV threshold, it reaches 2.22 ns with a 3.58 ns rising delay, and at 70 mV and ss_cold it reaches 1.73 ns.
+![Ground step of 1 kV at 100 kV/us, tt](cmti_tt.png)
+
+The sweep curves are drawn by `doc/sweep_plots.py` from `doc/sweep/temperature.csv` and `doc/sweep/amplitude.csv`, written by `make sweep` (`python3 bench/sweep.py -j 8`, 28 points, extracted core, 16 min on 8 cores). The sweep ran on the design before the OTA drove the centre tap (commit 09575f4) and was not rerun. Every point received its PRBS7 period without error. Over temperature at 49 mV the worst delay is 1.91 ns at tt and 2.28 ns at ss and 1.62 V, the distortion at most 1.01 ns, and the supply current 0.98 to 1.12 mA. Against carrier amplitude the distortion stays within 1.5 ns from 42 to 63 mV at ss_cold and ss_hot; at 35 mV and ss_hot, where the 13.8 mV swing barely clears the 12 mV threshold, it reaches 2.22 ns with a 3.58 ns rising delay, and at 70 mV and ss_cold it reaches 1.73 ns.
 
 ![Link over temperature](sweep_temperature.png)
 
@@ -258,11 +271,11 @@ The sweep curves are drawn by `doc/sweep_plots.py` from `doc/sweep/temperature.c
 
 ## 15. Limitations
 
-- The trim drift rows are open: a part trimmed at one end of the range can carry up to about 11 mV of residual offset to the other end (section 6.3). Re-enable after a large temperature change.
-- At threshold code 4 the distortion is over 1.5 ns at ss_cold and ff_cold_rhigh (section 5); codes 6 and 8 hold at every corner.
-- Distortion exceeds 1.5 ns at 35 mV and ss_hot and at 70 mV and ss_cold (section 14); the specified carrier is 49 mV.
+- The trim drift rows are open. A part trimmed at one end of the range can carry up to about 8.5 mV of residual offset to the other end (section 6.3). Re-enable after a large temperature change.
+- At threshold code 4 the distortion is 1.51 ns at ff_cold_rhigh, over the 1.5 ns limit (section 5). Code 4 now holds at ss_cold (1.06 ns), and codes 6 and 8 hold at every corner.
+- Distortion exceeds 1.5 ns at 35 mV and ss_hot and at 70 mV and ss_cold in the sweep (section 14), and the CI run's 35 mV case at ss_hot gives 1.89 ns. The specified carrier is 49 mV.
 - Current-factor mismatch is not modelled by the kit for nfet_01v8 (section 6.3).
-- Ground steps of about 0.1 kV/us with a positive sign and the output low upset the output, and at ss_hot the same slew of negative sign upsets a high output (section 9). Fast steps are held.
+- Ground steps of 0.1 kV/us upset the output in 12 of the 20 cases over the five corners, among them the positive step with the output low at every corner (section 9). At 100 kV/us the output holds in 19 of the 20 cases, and the negative step with the output high upsets it at ss_cold (section 5).
 - The clamp and event block (`olexa_cmr`) is simulated as a schematic with estimated wire loads; it is not drawn yet.
 - The sequencer's power is the flow's estimate with default activity, not a simulated workload, and the routed netlist is checked by the flow's own steps only.
-- dp with no carrier falls to about 0.9 V at ss_hot, below the 1.0 V target of the plan; the baseband input keeps about 50 mV above its need with the carrier on.
+- dp with no carrier falls to 0.91 V at ss_hot, below the 1.0 V target of the plan; the baseband input keeps about 50 mV above its need with the carrier on.
