@@ -58,6 +58,8 @@ The table below gives each row's worst figure and its status.
 
 The channel's configuration ended SIGNOFF OPEN and the core's own configuration SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, the loop row met on Magic's extraction, the planted layout fault caught). All three planted faults of the channel were caught: the DAC reference compensation slip fails its phase margin row, the slicer tail mirror slip fails the model's distortion row, and ready on the load edge fails the sequencer's bench. The open items, with their reasons, best figures and recorded attempts, are in `signoff/pending`: the two trim drift rows, the distortion at threshold code 4 at ff_cold_rhigh, the ground steps that still upset the output (12 of the 20 cases at 0.1 kV/us, one of them at tt, and a negative 100 kV/us step with the output high at ss_cold, where the output drops for 42 ns once the hold releases 125 ns after the step, before the centre tap has recovered), and the drawing of `olexa_cmr`. The datasheet is `doc/datasheet.md`, the review record `doc/design_review.rst`, and each design failure met so far has a note in `doc/notes/`.
 
+On a second draw of mismatch samples that the design was not tuned on (`--seed 7`, outside CI), the trim bench at ss_cold gave a residual of -1.07 to 1.53 mV and an offset before trim of -9.4 to 24.4 mV over 20 samples, and four samples of the positive 100 kV/us step with the output low at tt all held the output without a crossing (102 to 119 ns from the step's start).
+
 The sequencer draws 68 uA at the slow corner and 81 uA at the fast corner at 50 MHz (the flow's power report with default activity), beside the channel's 1.11 mA at tt. `make sweep` (outside CI) recorded 28 points on the extracted core of the design before the OTA drove the centre tap (commit 09575f4), every one without bit errors; its tables are in `doc/sweep/` and were not run again on this design.
 
 ## 2. Use

@@ -22,4 +22,6 @@
 6. The PMOS clamp (800 um) sits in the vdd well and its gate is at 4/24 of vdd, which makes up for the body effect. Start-up at ss_cold is 240 ns, and it leaks 0.74 uA at ss_hot, which returns to the OTA like any current at ct.
 7. The event followers are 32 um on taps two steps of the dividers nearer ct's level (2/24 and 12/24 of vdd). In a current sweep at ct the event now rises at 0.25 to 0.5 mA sunk from ct and at 0.75 mA (tt, ss_hot) to 2 mA (ff_cold) pushed into it. A negative 10 kV/us step is now held at tt; a positive one is flagged, but 0.6 ns into the ramp, after the replica's lag has already flipped the comparator, so it still upsets (open, with the slow steps).
 
+On a second mismatch draw (`signoff sim signoff/olexa.toml cmti --corner tt --samples 4 --seed 7 --at state=0 --at pol=1 --at slew_kvus=100`, outside CI) the four samples held the output for 102 to 119 ns with no crossing.
+
 Each fix was checked on the cases that showed the failure (`signoff sim signoff/olexa.toml cmti --corner C --at state=S --at pol=P --at slew_kvus=100` and the startup bench, outside CI). The figures of the design at every corner are in the CI run recorded in the README.
