@@ -382,8 +382,9 @@ the landed design did and what the new design does.
    * - 1 kV/us for 200 ns, both states
      - both upset
      - not rerun at 200 ns; ``make cmti`` at tt finds the first upset of
-       the low output at 0.06 to 0.07 kV/us for a positive step and below
-       0.3 kV/us for a negative one (section 9 of the datasheet)
+       the low output between 0.059 and 0.064 kV/us for a positive step
+       and between 0.21 and 0.23 kV/us for a negative one, and of the high
+       output near 0.1 kV/us for either sign (section 9 of the datasheet)
    * - 0.1 kV/us, both states
      - both upset
      - output low, positive step: upset (two crossings, CI); the other

@@ -160,9 +160,15 @@ The cmti bench trims the receiver as the link bench does, holds the carrier on (
 | 0.1 | high | positive | 0 | 2 | 2 | 0 | 0 |
 | 0.1 | high | negative | 0 | 2 | 2 | 2 | 0 |
 
-The channel holds its output through 19 of the 20 fast steps over the five corners. At ss_cold a negative fast step with the output high drops the output for 42 ns when the hold releases 125 ns after the step, because the bias loop has not yet brought the centre tap back from the lower clamp. Slow steps are still read as carrier in 12 of the 20 cases: the centre tap ramps at about 6 mV/ns until the loop answers, and the replica gates, behind 500 Ohm and their own gate capacitance, lag it by about 0.25 ns, which is 1 to 2 mV at the gates, against a threshold there of about 1 mV. `make cmti` finds the highest slew without an upset for each state and sign by climbing a grid from 0.01 kV/us to the first upset and bisecting that interval:
+The channel holds its output through 19 of the 20 fast steps over the five corners. At ss_cold a negative fast step with the output high drops the output for 42 ns when the hold releases 125 ns after the step, because the bias loop has not yet brought the centre tap back from the lower clamp. Slow steps are still read as carrier in 12 of the 20 cases: the centre tap ramps at about 6 mV/ns until the loop answers, and the replica gates, behind 500 Ohm and their own gate capacitance, lag it by about 0.25 ns, which is 1 to 2 mV at the gates, against a threshold there of about 1 mV. `make cmti` finds the highest slew without an upset for each state and sign by climbing a grid from 0.01 kV/us to the first upset and bisecting that interval. The table gives its results at the typical corner and at the two cold corners.
 
-CMTI_SEARCH
+| corner | output low, positive | output low, negative | output high, positive | output high, negative |
+|---|---|---|---|---|
+| tt, 27 C, 1.80 V | 0.059 | 0.21 | 0.11 | 0.10 |
+| ss_cold, -40 C, 1.62 V | 0.035 | 0.19 | 0.055 | 0.064 |
+| ff_cold, -40 C, 1.98 V | 0.069 | 0.093 | 0.14 | 0.080 |
+
+Each figure is the highest slew that held in kV/us; the first upset lies within 8% above it. The search stops at the first upset. Fast steps are held again by the clamp and the hold (every 100 kV/us case of the table above but one, and every 200 kV/us case at tt), while steps in between can still upset (a positive 10 kV/us step with the output low at tt), so these figures mark where upsets begin, not the fastest step the channel survives. The runs (`make cmti CORNER=tt`, `CORNER=ss TEMP=-40 VDD=1.62` and `CORNER=ff TEMP=-40 VDD=1.98`, 2026-12-21, on the design of the CI run) are outside CI.
 
 ## 10. Real-number model
 
