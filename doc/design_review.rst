@@ -350,8 +350,10 @@ far and the row or run that covers it, or the work that will cover it.
 The cases that showed E2 and E6 on the landed design were run again on
 the new design at tt, 1.8 V and 27 C on the extracted core, with the cmti
 bench (which ramps by 1 kV or for 100 ns, whichever is shorter, where the
-first runs held slow steps for 200 ns). The table gives each case, what
-the landed design did and what the new design does.
+first runs held slow steps for 200 ns); the 200 ns cases were run with
+``python3 bench/sim.py cmti --param step_max=200n`` and the bench's
+own measurement, outside CI. The table gives each case, what the landed
+design did and what the new design does.
 
 .. list-table::
    :header-rows: 1
@@ -376,20 +378,23 @@ the landed design did and what the new design does.
        because the replica's lag has already flipped the comparator
        (``signoff sim signoff/olexa.toml cmti --corner tt --at state=0
        --at pol=1 --at slew_kvus=10``, outside CI)
-   * - 30 kV/us
+   * - 30 kV/us, output low
      - upset
-     - not rerun
+     - held for 137 ns with no crossing, either sign (outside CI)
    * - 1 kV/us for 200 ns, both states
      - both upset
-     - not rerun at 200 ns; ``make cmti`` at tt finds the first upset of
+     - still upset in all four cases (two crossings each, four for the
+       high output and a negative step), with no event: the centre tap
+       moves too little for the event followers and too fast for the
+       replica to follow. ``make cmti`` at tt finds the first upset of
        the low output between 0.059 and 0.064 kV/us for a positive step
        and between 0.21 and 0.23 kV/us for a negative one, and of the high
        output near 0.1 kV/us for either sign (section 9 of the datasheet)
    * - 0.1 kV/us, both states
      - both upset
-     - output low, positive step: upset (two crossings, CI); the other
-       three cases hold (CI)
+     - output low, positive step: upset (two crossings, CI, and again for
+       200 ns); the other three cases hold, for 100 ns (CI) and for 200 ns
    * - 10 V/us for 200 ns, output low
      - the low output goes high
-     - not rerun at 200 ns; 0.01 kV/us for 100 ns holds for both signs
-       (``make cmti`` at tt)
+     - no crossing, 0.01 kV/us for 200 ns, positive step; for 100 ns
+       it holds for both signs (``make cmti`` at tt)

@@ -168,7 +168,7 @@ The channel holds its output through 19 of the 20 fast steps over the five corne
 | ss_cold, -40 C, 1.62 V | 0.035 | 0.19 | 0.055 | 0.064 |
 | ff_cold, -40 C, 1.98 V | 0.069 | 0.093 | 0.14 | 0.080 |
 
-Each figure is the highest slew that held in kV/us; the first upset lies within 8% above it. The search stops at the first upset. Fast steps are held again by the clamp and the hold (every 100 kV/us case of the table above but one, and every 200 kV/us case at tt), while steps in between can still upset (a positive 10 kV/us step with the output low at tt), so these figures mark where upsets begin, not the fastest step the channel survives. The runs (`make cmti CORNER=tt`, `CORNER=ss TEMP=-40 VDD=1.62` and `CORNER=ff TEMP=-40 VDD=1.98`, 2026-12-21, on the design of the CI run) are outside CI.
+Each figure is the highest slew that held in kV/us; the first upset lies within 8% above it. The search stops at the first upset. Fast steps are held again by the clamp and the hold (every 100 kV/us case of the table above but one, and every 200 kV/us case at tt), while steps in between can still upset (at tt a positive 10 kV/us step with the output low, and 1 kV/us held for 200 ns in either state and sign, which moves the centre tap too little for the event followers), so these figures mark where upsets begin, not the fastest step the channel survives. The runs (`make cmti CORNER=tt`, `CORNER=ss TEMP=-40 VDD=1.62` and `CORNER=ff TEMP=-40 VDD=1.98`, 2026-12-21, on the design of the CI run) are outside CI.
 
 ## 10. Real-number model
 
