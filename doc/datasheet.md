@@ -281,7 +281,7 @@ The sweep curves are drawn by `doc/sweep_plots.py` from `doc/sweep/temperature.c
 - At threshold code 4 the distortion is 1.51 ns at ff_cold_rhigh, over the 1.5 ns limit (section 5). Code 4 now holds at ss_cold (1.06 ns), and codes 6 and 8 hold at every corner.
 - Distortion exceeds 1.5 ns at 35 mV and ss_hot and at 70 mV and ss_cold in the sweep (section 14), and the CI run's 35 mV case at ss_hot gives 1.89 ns. The specified carrier is 49 mV.
 - Current-factor mismatch is not modelled by the kit for nfet_01v8 (section 6.3).
-- Ground steps of 0.1 kV/us upset the output in 12 of the 20 cases over the five corners, among them the positive step with the output low at every corner (section 9). At 100 kV/us the output holds in 19 of the 20 cases, and the negative step with the output high upsets it at ss_cold (section 5).
+- Ground steps of 0.1 kV/us upset the output in 12 of the 20 cases over the five corners, among them the positive step with the output low at every corner (section 9). At 100 kV/us the output holds in 19 of the 20 cases, and the negative step with the output high upsets it at ss_cold (section 5). Between the two, a positive 10 kV/us step with the output low and a 1 kV/us step held for 200 ns upset the output at tt (outside CI, section 9).
 - The clamp and event block (`olexa_cmr`) is simulated as a schematic with estimated wire loads; it is not drawn yet.
 - The sequencer's power is the flow's estimate with default activity, not a simulated workload, and the routed netlist is checked by the flow's own steps only.
 - dp with no carrier falls to 0.91 V at ss_hot, below the 1.0 V target of the plan; the baseband input keeps about 50 mV above its need with the carrier on.
