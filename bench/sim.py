@@ -20,7 +20,8 @@ RESCAP = ["low", "typical", "high"]
 CELLS = ["coupler", "olexa_core", "olexa_bias", "olexa_bb", "olexa_slicer", "olexa_cmr", "olexa_buf"]
 CORE = "olexa_core"
 CORE_EXTRACTED = ROOT / "build" / "extracted" / "olexa_core_merged.spice"
-MEASURES = {"link": "link link.dat", "link_held": "link link.dat", "trim": "trim trim.dat",
+MEASURES = {"link": "link link.dat", "link_held": "link link.dat",
+            "link_short": "link --bits 29 link.dat", "trim": "trim trim.dat",
             "loop": "tian loop.tian", "dacref": "tian dacref.tian",
             "startup": "settle startup.dat"}
 
@@ -173,9 +174,8 @@ def main():
             print(line.strip())
 
     if args.bench in MEASURES:
-        command, data = MEASURES[args.bench].split()
-        result = subprocess.run([sys.executable, str(ROOT / "bench" / "measure.py"), command, data],
-                                cwd=run)
+        result = subprocess.run([sys.executable, str(ROOT / "bench" / "measure.py"),
+                                 *MEASURES[args.bench].split()], cwd=run)
         if result.returncode != 0:
             sys.exit(result.returncode)
 

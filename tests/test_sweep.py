@@ -14,11 +14,10 @@ sys.path.insert(0, str(ROOT / "bench"))
 import sweep  # noqa: E402
 
 ROWS_OF = {
-    "errors":      ["link_tt", "link_errors", "stretch_35mv", "link_offset_extremes",
-                    "link_drifted_errors"],
-    "tpd_rise_ns": ["tpd_rise", "link_drifted_tpd_rise"],
-    "tpd_fall_ns": ["tpd_fall", "link_drifted_tpd_fall"],
-    "pwd_ns":      ["pwd", "link_drifted_pwd"],
+    "errors":      ["link_tt", "link_errors", "stretch_35mv"],
+    "tpd_rise_ns": ["tpd_rise"],
+    "tpd_fall_ns": ["tpd_fall"],
+    "pwd_ns":      ["pwd"],
     "idd_ma":      ["supply_current"],
     "vin_mv":      ["link_input"],
 }
@@ -31,8 +30,8 @@ LABEL = "link tt offset_mv=0.0 temp=-15.0 thr=6.0 vin_mv=49.0: "
 # ======================================================================
 
 
-def collect(values=VALUES, stdout=SUMMARY, stderr="", returncode=0):
-    return sweep.collect(values, stdout, stderr, returncode, ROWS_OF)
+def collect(values=VALUES, stdout=SUMMARY, stderr="", returncode=0, rows_of=ROWS_OF):
+    return sweep.collect(values, stdout, stderr, returncode, rows_of)
 
 
 def set_value(row, value, text=VALUES):
@@ -64,14 +63,19 @@ def test_known_answer():
 def test_rows_exist_in_configuration():
     _, rows = sweep.load_config(sweep.CONFIG)
     found = sweep.link_rows(rows)
+    assert set(found) == set(ROWS_OF)
     for figure, names in ROWS_OF.items():
-        assert set(names) <= set(found[figure])
+        assert set(names) == set(found[figure])
 
 
+# The recorded values.csv also holds link_drifted_tpd_rise, a row that was
+# judged on the link bench when it was written, so two rows of one figure
+# can be given unequal values.
 @pytest.mark.parametrize("first, second", [("1.5", "2.5"), ("2.5", "1.5")])
 def test_worst_of_unequal_rows(first, second):
     values = set_value("link_drifted_tpd_rise", second, set_value("tpd_rise", first))
-    figures, status = collect(values)
+    rows_of = {**ROWS_OF, "tpd_rise_ns": ["tpd_rise", "link_drifted_tpd_rise"]}
+    figures, status = collect(values, rows_of=rows_of)
     assert status == "ok"
     assert figures["tpd_rise_ns"] == 2.5
 
@@ -82,7 +86,7 @@ def test_worst_of_unequal_rows(first, second):
 
 
 def test_missing_row_figure():
-    figures, status = collect(drop_rows({"pwd", "link_drifted_pwd"}))
+    figures, status = collect(drop_rows({"pwd"}))
     assert status == "failed: pwd_ns missing"
     assert "pwd_ns" not in figures
     assert figures["tpd_rise_ns"] == 1.09242
@@ -90,7 +94,7 @@ def test_missing_row_figure():
 
 @pytest.mark.parametrize("text", ["", "nan", "inf", "1.2.3", "ns"])
 def test_garbled_row_value(text):
-    figures, status = collect(set_value("link_drifted_tpd_fall", text))
+    figures, status = collect(set_value("tpd_fall", text))
     assert status.startswith("failed: tpd_fall_ns garbled")
     assert "tpd_fall_ns" not in figures
 
@@ -160,7 +164,7 @@ def test_bit_errors_fail_the_point():
 def test_table_leaves_failed_figures_empty(tmp_path):
     corners, _ = sweep.load_config(sweep.CONFIG)
     point = sweep.Point("ss_hot_35mv", "amplitude", "ss_hot", 125, 35)
-    figures, status = collect(drop_rows({"pwd", "link_drifted_pwd"}))
+    figures, status = collect(drop_rows({"pwd"}))
     path = tmp_path / "amplitude.csv"
     sweep.write_table(path, "python3 bench/sweep.py -j 2",
                       [sweep.table_row(point, corners, figures, status)])
