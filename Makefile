@@ -11,6 +11,11 @@ SEED   ?= 1
 MISMATCH ?= 0
 SCHEMATIC ?= 0
 
+# NumPy's BLAS would start a thread a core in every measurement script,
+# which spin and burn CPU beside the one-thread simulator runs.
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS      := 1
+
 PYTHON    ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORE_GDS  := build/gds/olexa_core.gds

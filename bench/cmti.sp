@@ -19,12 +19,15 @@ olexa cmti bench: trim, carrier held on or off, ground step across the barrier
 * Ground step
 * ======================================================================
 * gnd_tx ramps at slew_kvus by 1 kV or for step_max, whichever is
-* shorter, from t_step on. The receiver's ground is node 0.
+* shorter, from t_step on. The receiver's ground is node 0. The record
+* runs 180 ns past the ramp, because the measurement's 175 ns window must
+* outlast the longest hold (released about 155 ns after the ramp at
+* ss_hot) and the output's answer once the latch opens.
 .param t_step   = 1250n
 .param step_max = 100n
 .param step_dur = {min(1e3/(slew_kvus*1e9), step_max)}
 .param step_amp = {pol*slew_kvus*1e9*step_dur}
-.param t_stop   = {t_step + step_dur + 205n}
+.param t_stop   = {t_step + step_dur + 180n}
 vgtx    gnd_tx 0    pwl(0 0 {t_step} 0 {t_step + step_dur} {step_amp})
 
 * run length, read back after the operating point

@@ -431,7 +431,7 @@ def measure_settle(table, args):
 # ======================================================================
 
 STEP_BAND = 1 * MV
-UPSET_WINDOW = 200 * NS
+UPSET_WINDOW = 175 * NS
 
 
 def first_time(time, distance, inside):
@@ -478,7 +478,7 @@ def measure_cmti(table, args):
     window_end = end + UPSET_WINDOW
     if time[-1] < window_end:
         raise InputError(f"{table.path}: record too short, it ends at {time[-1] / NS:.3f} ns "
-                         f"before {window_end / NS:.3f} ns, 200 ns after the step")
+                         f"before {window_end / NS:.3f} ns, {UPSET_WINDOW / NS:g} ns after the step")
 
     # output upsets
     # A fall of ready after its first rise counts as one upset wherever
@@ -495,6 +495,20 @@ def measure_cmti(table, args):
 
     # hold and gate excursion after the step
     report.add("hold_ns", high_time(time, hold - vdd / 2, start) / NS)
+
+    # window margin
+    # The window must outlast the hold's last release, so that an output
+    # that goes wrong when the latch opens is counted. A hold that never
+    # releases counts as released at the record's end.
+    _, hold_falls = crossings(time, hold - vdd / 2, 0.0)
+    hold_falls = hold_falls[hold_falls > start]
+    if logic_high(hold, vdd)[time <= window_end][-1]:
+        late = hold_falls[hold_falls > window_end]
+        release = late[0] if late.size else time[-1]
+    else:
+        early = hold_falls[hold_falls <= window_end]
+        release = max(early[-1], end) if early.size else end
+    report.add("window_margin_ns", (window_end - release) / NS)
     excess = [np.maximum(gate[moving] - vdd[moving], -gate[moving]) for gate in gates]
     report.add("gate_over_v", max(float(np.max(excess)), 0.0))
     return report

@@ -41,6 +41,10 @@ cload   dout  0     1p
 
 .control
 set num_threads=1
+* No carrier runs here, so the sequencer's bridges need not cut the
+* truncation tolerance to 1; at 7 the codes are the same and the
+* residuals move by less than 10 uV.
+set xtrtol=7
 save v(vdd) v(en) v(dp) v(xrx.dn) v(xrx.cmp) v(steps) v(ready) v(xrx.half)
 + v(xrx.code0) v(xrx.code1) v(xrx.code2) v(xrx.code3) v(xrx.code4) v(xrx.code5)
 + v(xrx.tcode0) v(xrx.tcode1) v(xrx.tcode2) v(xrx.tcode3)

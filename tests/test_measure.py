@@ -542,7 +542,7 @@ def cmti_record(path, amplitude=1000.0, ramp_ns=10.0, after_ns=220.0, dout_ns=No
     pulses in absolute ns, gp, gn and ct lists pulse() events."""
     end_ns = STEP_NS + ramp_ns
     if dout_ns is None:
-        dout_ns = [STEP_NS - 5.0, STEP_NS + 3.0, end_ns + 195.0, end_ns + 205.0]
+        dout_ns = [STEP_NS - 5.0, STEP_NS + 3.0, end_ns + 170.0, end_ns + 180.0]
     dout_edges = [(when * NS, index % 2 == 0) for index, when in enumerate(dout_ns)]
     ready_edges = [(READY_NS * NS, True)]
     if ready_fall_ns is not None:
@@ -571,21 +571,21 @@ def cmti_record(path, amplitude=1000.0, ramp_ns=10.0, after_ns=220.0, dout_ns=No
                                                 (1.0, 100.0), (-1.0, 100.0)])
 @pytest.mark.parametrize("ready_fall_ns, upsets", [(None, 2), (210.0, 3)])
 def test_cmti_upsets(tmp_path, amplitude, ramp_ns, ready_fall_ns, upsets):
-    # dout crosses at 5 ns before the ramp (outside), 3 ns into it, 195 ns
-    # after its end (both inside) and 205 ns after its end (outside)
+    # dout crosses at 5 ns before the ramp (outside), 3 ns into it, 170 ns
+    # after its end (both inside) and 180 ns after its end (outside)
     path = cmti_record(tmp_path / "cmti.dat", amplitude, ramp_ns, ready_fall_ns=ready_fall_ns)
     code, figures, stderr = run_measure("cmti", path)
     assert code == 0, stderr
-    assert figures == {"upsets": upsets, "hold_ns": 0, "gate_over_v": 0}
+    assert figures == {"upsets": upsets, "hold_ns": 0, "gate_over_v": 0, "window_margin_ns": 175}
 
 
 def test_cmti_edges_at_window_ends(tmp_path):
     # 1 mV of a 1 V ramp over 100 ns is 0.1 ns, so these edges sit 0.05 ns
     # outside the window at each end
-    dout_ns = [STEP_NS + 0.05, STEP_NS + 99.9 + 200.05]
+    dout_ns = [STEP_NS + 0.05, STEP_NS + 99.9 + 175.05]
     path = cmti_record(tmp_path / "cmti.dat", 1.0, 100.0, dout_ns=dout_ns)
     assert run_measure("cmti", path)[1]["upsets"] == 0
-    dout_ns = [STEP_NS + 0.15, STEP_NS + 99.9 + 199.95]
+    dout_ns = [STEP_NS + 0.15, STEP_NS + 99.9 + 174.95]
     path = cmti_record(tmp_path / "cmti.dat", 1.0, 100.0, dout_ns=dout_ns)
     assert run_measure("cmti", path)[1]["upsets"] == 2
 
@@ -596,6 +596,23 @@ def test_cmti_hold_time(tmp_path):
     code, figures, stderr = run_measure("cmti", cmti_record(tmp_path / "cmti.dat", hold_ns=hold_ns))
     assert code == 0, stderr
     assert figures["hold_ns"] == pytest.approx(42.5, abs=0.01)
+
+
+@pytest.mark.parametrize("hold_ns, margin_ns", [
+    ([(STEP_NS + 20.0, STEP_NS + 130.0), (STEP_NS + 140.0, STEP_NS + 150.0)], 35.0),
+    ([(STEP_NS + 20.0, STEP_NS + 30.0), (STEP_NS + 40.0, STEP_NS + 160.0)], 25.0),
+    ([(STEP_NS - 10.0, STEP_NS + 5.0)], 175.0),
+    ([(STEP_NS + 20.0, STEP_NS + 188.0)], -3.0),
+    ([(STEP_NS + 20.0, STEP_NS + 300.0)], -45.0),
+])
+def test_cmti_window_margin(tmp_path, hold_ns, margin_ns):
+    # The ramp ends at 10 ns and the record at 230 ns from STEP_NS, so the
+    # window closes at 185 ns. The margin runs back from there to the last
+    # release or the ramp's end, whichever is later, and to the record's
+    # end for a hold that never releases.
+    code, figures, stderr = run_measure("cmti", cmti_record(tmp_path / "cmti.dat", hold_ns=hold_ns))
+    assert code == 0, stderr
+    assert figures["window_margin_ns"] == pytest.approx(margin_ns, abs=0.01)
 
 
 @pytest.mark.parametrize("vdd, over, under", [(VDD, 0.3, 0.5), (1.62, 0.6, 0.2)])
@@ -619,7 +636,7 @@ def test_cmti_ready_never_rises(tmp_path):
     path.write_text("\n".join([text[0]] + rows) + "\n")
     code, figures, stderr = run_measure("cmti", path)
     assert code == 1 and "upsets" not in figures and "ready" in stderr
-    assert set(figures) == {"hold_ns", "gate_over_v"}
+    assert set(figures) == {"hold_ns", "gate_over_v", "window_margin_ns"}
 
 
 def test_cmti_ground_still(tmp_path):
