@@ -14,7 +14,8 @@ specification and the plan. Their findings (R1 to R10) and the cases of a
 second reading of the plan (C1 to C3) are listed below with the fix taken
 in this design and the bench, test or run that covers each. The first cut
 as built was then read and run again (D1 to D6, section 3), and revision
-D of the plan was reviewed before its work began (E1 to E6, section 4).
+D of the plan was reviewed before its work began (E1 to E6, section 4),
+and the ground-step work as built was reviewed again (F1 to F9, section 5).
 Figures in section 2 come from the first cut's schematic with estimated
 wire loads; figures in sections 3 and 4 come from the drawn and extracted
 core. Where a run is not part of CI, the run is named.
@@ -398,3 +399,117 @@ design did and what the new design does.
      - the low output goes high
      - no crossing, 0.01 kV/us for 200 ns, positive step; for 100 ns
        it holds for both signs (``make cmti`` at tt)
+
+
+5. Review of the ground-step work as built
+==========================================
+
+The landed ground-step work (the OTA on the centre tap, the clamps, the
+event and the output hold) was read and run again at 1, 3, 10 and 30
+kV/us, and CI was timed in a fresh clone. Revision E of the plan carries
+the fixes. Only F3 is closed so far. The others name the work that will
+cover them, the common-mode band of revision E (a return beside the OTA,
+an event on the return's current and the hold released on the centre
+tap's own level), and stay listed in ``signoff/pending`` where a row
+misses today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Nothing holds ct between the current that the OTA carries and the
+       current that raises the event. At tt a 1 kV/us step (250 uA) moves
+       ct from 0.61 V to 0.19 V or 1.03 V with no event and upsets all
+       four cases; the first upset lies at 0.035 to 0.21 kV/us.
+     - blocks the CMTI goal
+     - Not built yet. A return beside the OTA holds ct in a linear range,
+       and an event on a scaled copy of the return's current overlaps it
+       at every corner.
+     - cmti_upsets at 0.1 kV/us at every corner (pending today); the
+       cmti_band rows at 1 and 10 kV/us and the make cmti curves at five
+       corners, with the common-mode band.
+   * - F2
+     - The hold releases a fixed time after the event. At ss_cold a
+       negative 100 kV/us step with the output high drops dout for 42 ns
+       once the hold releases, before ct is back from the lower clamp.
+     - blocks cmti_upsets at 100 kV/us
+     - Not built yet. The hold will release once the return's current is
+       below threshold and ct is within 1 mV of its level frozen at the
+       event, plus the detector's settling.
+     - cmti_upsets at 100 kV/us at every corner (pending today), with the
+       common-mode band.
+   * - F3
+     - CI took 220 CPU-minutes in a fresh clone with other runs on the
+       machine, so a 2-core machine would need more than the 120 minutes
+       CI allows, before the transmitter's runs.
+     - blocks landing on a 2-core machine
+     - The project's own link rows run a 29-bit pattern that keeps the
+       longest runs of PRBS7 with an isolated bit after each (figures
+       within 3 ps of PRBS7 on all twelve runs); the cmti window is cut
+       to 175 ns with its margin printed and held by the cmti_window row;
+       the trim bench keeps trtol at 7; measurement scripts run NumPy on
+       one thread. The quiet fresh-clone run of the landed design took
+       143 CPU-minutes, and the same run after the levers 115 (doc/notes,
+       CI CPU budget).
+     - The CPU-minutes and wall time of each CI run, stated in the
+       README against the budget: 114.8 CPU-minutes and 20 minutes on 8
+       cores (CI run of 2026-12-21, fresh clone of commit 46f16d9).
+   * - F4
+     - cmti_oxide is met by one millivolt (0.299 V against 0.3 V at
+       ss_cold, output low, negative 100 kV/us step).
+     - costs margin
+     - Not built yet. The budget asks for 50 mV of margin at 100 kV/us.
+     - cmti_oxide at every corner, with 50 mV of margin, with the
+       common-mode band.
+   * - F5
+     - A return referenced to ct's slow average holds ct to that average,
+       so start-up at ss_cold would take about 600 us, and after a
+       10 kV/us step the return parks ct where the average drifted.
+     - would block loop_settling and cmti_band
+     - Part of the design to come: the average is shorted to ct and the
+       return is off from enable until ready, and the averaging resistor
+       opens while the event or the hold is asserted.
+     - loop_settling; cmti_band at 10 kV/us, with the common-mode band.
+   * - F6
+     - The step's current crosses the secondary halves, so the main gates
+       sit I times 1.9 Ohm above ct where the replica never sees it, and
+       a voltage window on ct fires too late to overlap the linear range.
+     - would block the overlap
+     - Part of the design to come: the event fires on the return's
+       current at 50 to 100 uA, and both the replica's lag and ct's slope
+       are reduced.
+     - cmti_band at 1 kV/us and cmti_upsets at 0.1 kV/us, with the
+       common-mode band.
+   * - F7
+     - A class-AB follower pair cannot sink from ct, whose gate would sit
+       near -0.2 V, and needs 0.58 mA for 30 Ohm.
+     - would block positive steps
+     - Part of the design to come: a flipped voltage follower with a
+       sourcing device; supply budget at tt 2.0 mA.
+     - supply_current; cmti_band with positive steps, with the
+       common-mode band.
+   * - F8
+     - The gate share sets ctr up to 4.5 mV from ct, so a hold that waits
+       for ct and the replica to agree within 1 to 2 mV never releases.
+     - would freeze the output
+     - Part of the design to come: the release is read on ct against its
+       frozen level, not on ctr.
+     - cmti_mismatch at 100 kV/us on four mismatch samples at tt, with the
+       common-mode band; cmti_window today fails a hold that never
+       releases.
+   * - F9
+     - ct held 5 mV high raises both pairs' current by about 1.15, so dp
+       and dn fall 80 to 110 mV and the first baseband stage's tail leaves
+       saturation at ss_hot.
+     - costs margin
+     - Part of the design to come: the linear range keeps dp and dn within
+       40 mV of their level.
+     - cmti_upsets at 0.1 kV/us with the output high at ss_hot, with the
+       common-mode band.
+

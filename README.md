@@ -16,7 +16,9 @@ A ground step between the transmitter and the receiver drives the barrier's C dV
 
 ## 1. Results
 
-The table lists every row of the specification and the project's own rows, from the CI run of 2026-12-21 (`.ci/run` on a fresh clone of commit ad9f04d, `signoff run` on both configurations). Every transistor figure comes from the extracted core (`olexa_core`, drawn) with the other blocks as schematics with estimated wire loads and junction areas, the clamp and event block `olexa_cmr` among them; the model rows come from the real-number model with the parameters of that corner's block runs, and the flow rows from the sequencer's routed layout. The worst value over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_cold_rhigh) is given, and over 20 fixed-seed mismatch samples where the row asks for them. Sign-off's own table marks these rows "on the schematic" because the other blocks stay schematics; each run's `cells.spice` holds the core's extraction. CI took 49 min 47 s of wall time and 318 min of CPU time (user and system) on 8 cores. That is over the 200 CPU-minutes that let a 2-core machine finish within its 120 minutes: the 44 ground-step runs added about 45 CPU-minutes, and the new blocks in every channel run (the centre-tap clamp and event detector, the output hold and its data delay) made each transistor run about a fifth slower (doc/notes/ci-cpu-budget.md).
+The table lists every row of the specification and the project's own rows, from the CI run of 2026-12-21 (`.ci/run` on a fresh clone of commit 46f16d9, `signoff run` on both configurations). Every transistor figure comes from the extracted core (`olexa_core`, drawn) with the other blocks as schematics with estimated wire loads and junction areas, the clamp and event block `olexa_cmr` among them; the model rows come from the real-number model with the parameters of that corner's block runs, and the flow rows from the sequencer's routed layout. The worst value over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_cold_rhigh) is given, and over 20 fixed-seed mismatch samples where the row asks for them. The specification's link rows run one PRBS7 period; the project's link rows at threshold codes 4 and 8 and at the offset extremes run a 29-bit pattern that keeps PRBS7's longest runs with an isolated bit after each, and gave every delay and distortion within 3 ps of PRBS7 (doc/notes/ci-cpu-budget.md). Sign-off's own table marks these rows "on the schematic" because the other blocks stay schematics; each run's `cells.spice` holds the core's extraction.
+
+CI took 19 min 57 s of wall time and 114.8 CPU-minutes (user and system of the whole run, children included) on 8 cores, read by `/usr/bin/time` on `bash .ci/run` in a fresh clone with nothing else running. The plan's CPU budget is 140 CPU-minutes before the transmitter and 200 with it and the band rows of the ground-step work, so that a machine with 2 cores finishes within the 120 minutes that CI allows. The budget by group, each group's measured figure and the levers taken are in doc/notes/ci-cpu-budget.md. The same run of the design before the levers took 143.1 CPU-minutes and 23 min 24 s; single runs of one deck differ by up to 30% between two such runs.
 
 The table below gives each row's worst figure and its status.
 
@@ -24,10 +26,10 @@ The table below gives each row's worst figure and its status.
 |---|---|---|---|---|
 | link_tt | bit errors, tt | 0 | 0 | met, extracted core |
 | link_errors | bit errors | 0 | 0 | met, extracted core |
-| link_input | carrier at the gates (mV peak) | 49.76 to 49.88 | 47 to 50 | met, extracted core |
+| link_input | carrier at the gates (mV peak) | 49.74 to 49.90 | 47 to 50 | met, extracted core |
 | tpd_rise | delay, output rising (ns) | 2.64 (ss_hot) | 5 | met, extracted core |
-| tpd_fall | delay, output falling (ns) | 2.96 (ss_cold) | 5 | met, extracted core |
-| pwd | pulse-width distortion (ns) | 1.17 (ff_cold_rhigh) | 1.5 | met, extracted core |
+| tpd_fall | delay, output falling (ns) | 2.97 (ss_cold) | 5 | met, extracted core |
+| pwd | pulse-width distortion (ns) | 1.18 (ff_cold_rhigh) | 1.5 | met, extracted core |
 | offset_residual | residual after trim (mV) | -1.31 to 1.46 | ±2 | met, extracted core |
 | offset_before_trim | main minus replica (mV) | -30.6 to 14.0 | ±50 | met, extracted core |
 | trim_cycles | enable to ready (cycles) | 59 | 64 | met, RTL |
@@ -45,15 +47,16 @@ The table below gives each row's worst figure and its status.
 | stretch_200mbps | model at 200 Mb/s (stretch) | 0 | 0 | met, model |
 | model_tpd | model's largest delay over PRBS7 (ns) | 3.03 (ss_cold) | 5 | met, model |
 | model_pwd | model's distortion over PRBS7 (ns) | 1.28 (ff_cold_rhigh) | 1.5 | met, model |
-| link_offset_extremes | bit errors with ±50 mV offset at dp, tt | 0 | 0 | met, extracted core |
-| link_drifted_errors | bit errors at threshold codes 4 and 8 | 0 | 0 | met, extracted core |
+| link_offset_extremes | bit errors with ±50 mV offset at dp, tt, 29-bit pattern | 0 | 0 | met, extracted core |
+| link_drifted_errors | bit errors at threshold codes 4 and 8, 29-bit pattern | 0 | 0 | met, extracted core |
 | link_drifted_tpd_rise | rising delay at codes 4 and 8 (ns) | 2.92 (ss_hot) | 5 | met, extracted core |
 | link_drifted_tpd_fall | falling delay at codes 4 and 8 (ns) | 3.29 (ss_hot) | 5 | met, extracted core |
-| link_drifted_pwd | distortion at codes 4 and 8 (ns) | 1.51 (ff_cold_rhigh) | 1.5 | pending: code 4 at ff_cold_rhigh |
+| link_drifted_pwd | distortion at codes 4 and 8 (ns) | 1.509 (ff_cold_rhigh) | 1.5 | pending: code 4 at ff_cold_rhigh |
 | trim_drift_cold | residual at 125 C after a trim at ss_cold (mV) | -4.73 to 5.85 | ±4 | pending: baseband offset drift |
 | trim_drift_hot | residual at -40 C after a trim at ss_hot (mV) | -8.51 to 6.51 | ±4 | pending: baseband offset drift |
 | cmti_upsets | output crossings in a ground step, 0.1 and 100 kV/us | 2 (13 of 40 cases) | 0 | pending: 12 slow steps and one fast step at ss_cold |
 | cmti_oxide | gp, gn, ct beyond the rails in the step (V) | 0.299 (ss_cold) | 0.3 | met, extracted core |
+| cmti_window | window left after the hold's last release (ns) | 20.7 (ss_hot) | ≥ 10 | met, extracted core |
 | cmti_200 | output crossings at 200 kV/us, tt (stretch) | 0 | 0 | met, extracted core |
 
 The channel's configuration ended SIGNOFF OPEN and the core's own configuration SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, the loop row met on Magic's extraction, the planted layout fault caught). All three planted faults of the channel were caught: the DAC reference compensation slip fails its phase margin row, the slicer tail mirror slip fails the model's distortion row, and ready on the load edge fails the sequencer's bench. The open items, with their reasons, best figures and recorded attempts, are in `signoff/pending`: the two trim drift rows, the distortion at threshold code 4 at ff_cold_rhigh, the ground steps that still upset the output (12 of the 20 cases at 0.1 kV/us, one of them at tt, and a negative 100 kV/us step with the output high at ss_cold, where the output drops for 42 ns once the hold releases 125 ns after the step, before the centre tap has recovered), and the drawing of `olexa_cmr`. The datasheet is `doc/datasheet.md`, the review record `doc/design_review.rst`, and each design failure met so far has a note in `doc/notes/`.
@@ -97,7 +100,7 @@ The project needs ngspice 45 with d_cosim and `ngspice vlnggen`, Verilator, Icar
 | `rtl/` | the trim sequencer and its d_cosim wrapper |
 | `model/` | the real-number SystemVerilog model of the channel, one block a file |
 | `flow/` | the sequencer's OpenROAD flow settings, constraints, hooks and report reader |
-| `bench/` | ngspice decks (link, trim, drift, loop, dacref, startup, noise, cmti, the held-code link), the shared stimulus, the measurement script, the model bench and its decks, the logic bench, the flow bench, the sweep, the stimulus generator, the corner runner and the cmti slew search |
+| `bench/` | ngspice decks (link on PRBS7, link on the 29-bit pattern of the project's rows, trim, drift, loop, dacref, startup, noise, cmti, the held-code link), the link decks' shared channel, the shared stimulus, the measurement script, the model bench and its decks, the logic bench, the flow bench, the sweep, the stimulus generator, the corner runner and the cmti slew search |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurements, the finger merge, the cosimulation, the planted faults, the cmti slew search and the choice of core netlist; `tests/cases/` holds inputs written for them |
 | `doc/` | datasheet, review record, notes, plots and the sweep tables (`doc/sweep/`, generated by `bench/sweep.py`) |

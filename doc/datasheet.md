@@ -53,7 +53,7 @@ The channel is specified over the conditions below.
 
 ## 5. Characteristics
 
-The table gives the figures at each corner: tt is 1.80 V and 27 C, ss_hot 1.62 V and 125 C with res and cap high, ss_cold 1.62 V and -40 C with res and cap high, ff_cold 1.98 V and -40 C with res and cap low, and ff_cold_rhigh 1.98 V and -40 C with res and cap high. Mismatch figures are the range over 20 fixed-seed samples. The last column gives each figure's source.
+The table gives the figures at each corner: tt is 1.80 V and 27 C, ss_hot 1.62 V and 125 C with res and cap high, ss_cold 1.62 V and -40 C with res and cap high, ff_cold 1.98 V and -40 C with res and cap low, and ff_cold_rhigh 1.98 V and -40 C with res and cap high. Mismatch figures are the range over 20 fixed-seed samples. The rows at threshold codes 4 and 8 run a 29-bit pattern that holds the longest runs of PRBS7 with an isolated bit after each (within 3 ps of PRBS7 at every corner), the others one PRBS7 period. The last column gives each figure's source.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh | limit | source |
 |---|---|---|---|---|---|---|---|
@@ -62,11 +62,11 @@ The table gives the figures at each corner: tt is 1.80 V and 27 C, ss_hot 1.62 V
 | delay, output rising (ns) | 1.68 | 2.64 | 2.22 | 1.15 | 1.18 | 5 | extracted core, CI run of 2026-12-21 (commit ad9f04d) |
 | delay, output falling (ns) | 2.23 | 2.90 | 2.96 | 1.74 | 2.34 | 5 | extracted core, CI run of 2026-12-21 (commit ad9f04d) |
 | pulse-width distortion (ns) | 0.54 | 0.27 | 0.75 | 0.59 | 1.17 | 1.5 | extracted core, CI run of 2026-12-21 (commit ad9f04d) |
-| bit errors, threshold codes 4 and 8 | 0 | 0 | 0 | 0 | 0 | 0 | extracted core, CI run of 2026-12-21 (commit ad9f04d) |
-| rising delay, codes 4 and 8 (ns) | 1.57 to 1.78 | 2.40 to 2.92 | 2.14 to 2.29 | 1.04 to 1.23 | 1.09 to 1.27 | 5 | extracted core, CI run of 2026-12-21 (commit ad9f04d) |
-| falling delay, codes 4 and 8 (ns) | 2.01 to 2.49 | 2.60 to 3.29 | 2.80 to 3.20 | 1.61 to 1.90 | 2.15 to 2.60 | 5 | extracted core, CI run of 2026-12-21 (commit ad9f04d) |
-| distortion, code 4 (ns) | 0.93 | 0.90 | 1.06 | 0.87 | 1.51 | 1.5 | extracted core, CI run of 2026-12-21 (commit ad9f04d) |
-| distortion, code 8 (ns) | 0.23 | 0.34 | 0.51 | 0.38 | 0.89 | 1.5 | extracted core, CI run of 2026-12-21 (commit ad9f04d) |
+| bit errors, threshold codes 4 and 8 | 0 | 0 | 0 | 0 | 0 | 0 | extracted core, 29-bit pattern, CI run of 2026-12-21 (commit 46f16d9) |
+| rising delay, codes 4 and 8 (ns) | 1.57 to 1.78 | 2.40 to 2.92 | 2.14 to 2.29 | 1.04 to 1.23 | 1.09 to 1.27 | 5 | extracted core, 29-bit pattern, CI run of 2026-12-21 (commit 46f16d9) |
+| falling delay, codes 4 and 8 (ns) | 2.01 to 2.49 | 2.59 to 3.29 | 2.80 to 3.19 | 1.60 to 1.90 | 2.15 to 2.59 | 5 | extracted core, 29-bit pattern, CI run of 2026-12-21 (commit 46f16d9) |
+| distortion, code 4 (ns) | 0.93 | 0.89 | 1.06 | 0.87 | 1.51 | 1.5 | extracted core, 29-bit pattern, CI run of 2026-12-21 (commit 46f16d9) |
+| distortion, code 8 (ns) | 0.23 | 0.34 | 0.51 | 0.38 | 0.89 | 1.5 | extracted core, 29-bit pattern, CI run of 2026-12-21 (commit 46f16d9) |
 | offset before trim (mV) | -26.9 to 12.5 | -24.9 to 14.0 | -17.5 to 12.6 | -30.6 to 12.3 | not run | ±50 | extracted core, CI run of 2026-12-21 (commit ad9f04d), 20 samples |
 | residual offset after trim (mV) | -0.92 to 1.03 | -0.76 to 0.84 | -1.31 to 0.85 | -1.01 to 1.46 | not run | ±2 | extracted core, CI run of 2026-12-21 (commit ad9f04d), 20 samples |
 | replica loop margin (degrees) | 62.7 | 64.0 | 61.7 | 65.2 | 58.8 | ≥ 50 | extracted core, CI run of 2026-12-21 (commit ad9f04d) |
@@ -147,7 +147,7 @@ dout is the comparator output gated by ready, through a tapered inverter chain t
 
 A step of the transmitter's ground against the receiver's drives the barrier capacitance's C dV/dt (0.25 pF in the coupler model) through the secondary into the centre tap: 25 uA at 0.1 kV/us and 25 mA at 100 kV/us. The OTA of the bias loop drives the centre tap, so that current returns to it and moves the main and replica gates together rather than against each other. Two source-follower clamps in `olexa_cmr` keep the centre tap and the gates within 0.3 V of the rails at 25 mA, and small copies of them flag a step once the centre tap passes either clamp's onset (about 0.1 V and 1.1 V). The flag closes the output latch within a few hundred picoseconds, ahead of the comparator's own response, which reaches the latch 0.3 ns late. The output then stays at its last value for the step and about 100 ns after the flag falls, while the bias loop brings the centre tap back. A data edge that arrives during a step or the hold is delayed to the end of the hold; in a gate driver the ground step follows the data edge by the driver's own delay, so a held edge costs nothing in use.
 
-The cmti bench trims the receiver as the link bench does, holds the carrier on (output high) or off (output low) from before the step, and ramps the transmitter's ground at the given slew by 1 kV or for 100 ns, whichever is shorter. It counts dout crossings from the step to 200 ns after it, plus one if ready falls, and reads the largest excursion of gp, gn and ct beyond the rails. The table gives the output crossings at 100 kV/us and 0.1 kV/us and, where the output was held, the hold time counted from the step's start (extracted core, `olexa_cmr` schematic, CI run of 2026-12-21, commit ad9f04d). The largest excursion beyond the rails is in section 5.
+The cmti bench trims the receiver as the link bench does, holds the carrier on (output high) or off (output low) from before the step, and ramps the transmitter's ground at the given slew by 1 kV or for 100 ns, whichever is shorter. It counts dout crossings from the step to 175 ns after the ramp ends, plus one if ready falls, and reads the largest excursion of gp, gn and ct beyond the rails. The window must outlast the hold's last release, so that an output that goes wrong when the latch opens is counted. The bench prints that margin, and the project row cmti_window holds it at 10 ns or more (about 21 ns at ss_hot, where the hold releases 154 ns after the ramp). The table gives the output crossings at 100 kV/us and 0.1 kV/us and, where the output was held, the hold time counted from the step's start (extracted core, `olexa_cmr` schematic, CI run of 2026-12-21, commit ad9f04d). The largest excursion beyond the rails is in section 5.
 
 | slew (kV/us) | output | step | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh |
 |---|---|---|---|---|---|---|---|

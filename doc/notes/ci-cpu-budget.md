@@ -15,3 +15,43 @@ With the model bench at five corners (about 2 CPU-minutes each), its planted fau
 **Cause.** Two parts. The cmti rows add 44 transistor runs (two states, two signs, two slews, five corners, and the stretch slew at tt), about 45 CPU-minutes, most of it in the 20 runs with the carrier on, which step at about 16 ps for some 250 ns. And every channel run now carries the centre-tap clamp and event detector and the output hold with its data delay: on a 1.5 us link run at tt alone, the clamp block added 11% and the new buffer 10% of the analysis time (78.9 s against 70.0 s and 70.7 s without each), with the same number of time points. The link runs went from about 110 to about 140 CPU-minutes and the trim and drift runs grew alike. KLU (88 s) and a looser reltol (78 s, with 0.8 mV more swing) gave nothing, and breakpoints 40 ps apart left the step count unchanged at 26 ps, which the carrier's truncation error sets.
 
 **Fix.** Only part of one: the trim bench steps at up to 2 ns (codes equal and residuals within 0.2 uV of the 1 ns runs at tt over five samples), and the cmti bench steps at up to 2 ns outside the step and the carrier. The budget is not met. The levers left are fewer devices in the output hold and the event logic, and a shorter pattern for the project's own link rows at threshold codes 4 and 8 and at the offset extremes (12 of the 22 link runs), which would need its own review because those rows read one PRBS7 period today.
+
+## Measured by group on a quiet machine
+
+**Failure.** The plan's budget asks for at most 140 CPU-minutes before the transmitter and the band rows, so that the whole of CI stays under 200 with them and a 2-core machine finishes within its 120 minutes. The earlier readings (220 and 318 CPU-minutes) were taken with other runs on the machine.
+
+**Measurement.** `bash .ci/run` ran in a fresh clone with nothing else on the 8-core machine, under `/usr/bin/time` for the user and system time of the whole run, children included. A script outside the repository read every process's CPU time from `/proc` every half second and summed it by the run folder each simulator worked in; what it missed (at most half a second a process) and every process outside a run folder (pytest, sign-off itself, the build) is in the last group. The table gives the CPU-minutes of each group of the plan's budget, before the levers (commit 5a935de, the landed design) and after them (commit 46f16d9).
+
+| group | runs | before | after | budget |
+|---|---|---|---|---|
+| link, the specification's rows (PRBS7 and 35 mV at five corners) | 10 | 29.5 | 27.4 | 40 |
+| link, the project's rows (codes 4 and 8, the offset extremes) | 12 | 34.0 | 9.2 | 12 |
+| cmti, 0.1 and 100 kV/us and the stretch row | 44 | 27.8 | 30.7 | 22 |
+| trim (80 samples) and drift (40 samples) | 120 | 26.0 | 24.5 | 30 |
+| model bench | 5 | 9.1 | 8.0 | |
+| planted faults | | 8.7 | 8.1 | |
+| flow, core layout, DRC and LVS | | 2.0 | 1.8 | |
+| unit tests, sign-off, build and the rest | | 6.0 | 5.3 | |
+| model, faults, flow and the rest together | | 25.8 | 23.2 | 36 |
+| whole run | | 143.1 | 114.8 | 140 |
+
+The whole run took 23 min 24 s of wall time before and 19 min 57 s after. One link run at tt spends 50,000 of its 54,000 time steps after the carrier's first breakpoint at 1225 ns, at a median of 14 ps, so a link run's time follows its carrier time; the cmti runs with the carrier on step at about 16 ps for the same reason.
+
+The same deck at the same corner took up to 30% more or less CPU time in the second run than in the first (a cmti run without carrier 10.3 s and then 17.0 s, the 35 mV link run at tt 205 s and then 178 s), so a group's figure carries about ±10%. The cmti group shows it: every cmti run is 25 ns shorter after the levers, yet the group read 30.7 against 27.8 CPU-minutes. Run one after the other at tt, with the carrier on and a positive step, the old and new cmti decks took 64.6 and 61.2 s at 100 kV/us and 90.7 and 84.6 s at 0.1 kV/us (user and system of `signoff sim` on one core), 5 to 7% less.
+
+**Levers.** Each was tried on recorded runs against the runs above.
+
+| lever | result | kept |
+|---|---|---|
+| the project's link rows on a 29-bit pattern (below) | 12 runs in 10.7 CPU-minutes against 34.0; errors equal, every delay and distortion within 3 ps of PRBS7, carrier at the gates within 0.07 mV | yes |
+| cmti window cut from 200 to 175 ns after the ramp | every figure equal at ss_hot and ss_cold; the longest hold releases 154 ns after the ramp (ss_hot), leaving 20.7 ns, which the project row cmti_window holds at 10 ns or more | yes |
+| `set xtrtol=7` in the trim bench (no carrier) | 80 samples: codes equal, residuals within 7 uV and offsets before trim within 18 uV; 13.5 CPU-minutes against 15.2 | yes |
+| `set xtrtol=7` in the cmti runs without carrier | eight runs at tt and ss_cold: 88 s against 84 s, no gain, because the step's breakpoints set the time step | no |
+| `.option bypass=1` in the trim bench | 40 samples at tt and ss_cold took longer (562 s against 423 s with xtrtol alone) and moved a residual by 0.41 mV | no |
+| `.option bypass=1` in the link bench | tt and ff_cold_rhigh: 274 s against 326 s, but at ff_cold_rhigh the distortion moved by -138 ps, the falling delay by -114 ps, the carrier at the gates by -1.7 mV and the detector swing by -8.7%, far beyond the tolerances; the cause inside ngspice was not traced | no |
+| NumPy's BLAS on one thread in every script that make starts | pytest took 33 CPU-s against 96 s at the same wall time, and each measurement script likewise | yes |
+| fewer transistors in the static trim, threshold, hold and event cells | not tried, because the budget is met without it and the two-segment trim and the common-mode band replace those cells | no |
+
+**The short pattern.** Over one PRBS7 period the channel's delay depends on the run before an edge by a few picoseconds only. At ff_cold_rhigh and threshold code 4 (the worst distortion) a falling edge after one bit of carrier comes 26 ps earlier than after two or more bits, and runs of two to seven bits agree within 3 ps; the rising edges after one bit of silence come 6 ps early, and after two to six bits or the long idle before the pattern they agree within 0.3 ps. The same holds at every corner and code of the project's rows, with a spread of at most 29 ps over all edges. The detector and the bias loop therefore remember about two bits. The worst distortion pairs the longest falling delay, after a long run, with the shortest rising delay, after a single bit. The pattern 1111111 0 1 000000 1 0 11 00 111 000 1 0 opens with the longest run of ones as PRBS7 does, follows it with an isolated zero and one, holds the longest run of zeros followed by an isolated one and zero, and has runs of two and three of each. It is written by `bench/prbs7.py --pattern` into `bench/link_short_envelope.inc`, and the link_short bench runs it with the link bench's channel and measurements. The specification's rows, the 35 mV stretch row among them, keep one PRBS7 period.
+
+**Fix.** CI now takes 114.8 CPU-minutes and 20 minutes of wall time on 8 cores, which leaves 85 CPU-minutes for the transmitter and the band rows under 200. The cmti group stays over its line of 22 by the measurement above; the whole run is 25 CPU-minutes under its 140.
