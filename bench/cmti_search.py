@@ -98,6 +98,11 @@ class Runner:
             last = ((result.stderr + result.stdout).strip().splitlines() or ["no message"])[-1]
             raise RunError(f"signoff sim exited with {result.returncode} at {slew:g} kV/us "
                            f"({last}), see {os.path.relpath(log, ROOT)}")
+        # A hold still asserted near the window's end leaves upsets after
+        # its release uncounted, so that run decides nothing.
+        if "cmti_window" in missed:
+            raise RunError(f"the hold released too near the window's end at {slew:g} kV/us, "
+                           f"see {os.path.relpath(log, ROOT)}")
         upsets = read_upsets(folder)
         if (upsets > 0) != ("cmti_upsets" in missed):
             raise RunError(f"signoff sim and the bench disagree at {slew:g} kV/us ({upsets} upsets, "

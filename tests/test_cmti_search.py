@@ -151,6 +151,9 @@ def test_upsets_without_log(tmp_path):
     (0, 0, "", True),
     (1, 2, "row cmti_upsets, missed on the schematic: 2 output crossings\n", True),
     (1, 0, "row cmti_oxide, missed on the schematic: 0.4 V beyond the rails\n", True),
+    (1, 0, "row cmti_window, missed on the schematic: 4.2 ns (at least 10)\n", False),
+    (1, 2, "row cmti_upsets, missed on the schematic: 2 output crossings\n"
+           "row cmti_window, missed on the schematic: -3 ns (at least 10)\n", False),
     (1, 0, "", False),
     (1, 0, "row cmti_upsets, missed on the schematic: 2 output crossings\n", False),
     (1, 2, "row link_errors, missed on the schematic: 3 bit errors\n", False),
