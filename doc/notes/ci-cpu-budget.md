@@ -45,7 +45,7 @@ The same deck at the same corner took up to 30% more or less CPU time in the sec
 |---|---|---|
 | the project's link rows on a 29-bit pattern (below) | 12 runs in 10.7 CPU-minutes against 34.0; errors equal, every delay and distortion within 3 ps of PRBS7, carrier at the gates within 0.07 mV | yes |
 | cmti window cut from 200 to 175 ns after the ramp | every figure equal at ss_hot and ss_cold; the longest hold releases 154 ns after the ramp (ss_hot), leaving 20.7 ns, which the project row cmti_window holds at 10 ns or more | yes |
-| `set xtrtol=7` in the trim bench (no carrier) | 80 samples: codes equal, residuals within 7 uV and offsets before trim within 18 uV; 13.5 CPU-minutes against 15.2 | yes |
+| `set xtrtol=7` in the trim bench (no carrier) | 80 samples: codes equal, residuals within 7 uV and offsets before trim within 18 uV; on a second draw (`--seed 7`, 20 samples at ss_cold) residuals within 7 uV and offsets within 36 uV; 13.5 CPU-minutes against 15.2 | yes |
 | `set xtrtol=7` in the cmti runs without carrier | eight runs at tt and ss_cold: 88 s against 84 s, no gain, because the step's breakpoints set the time step | no |
 | `.option bypass=1` in the trim bench | 40 samples at tt and ss_cold took longer (562 s against 423 s with xtrtol alone) and moved a residual by 0.41 mV | no |
 | `.option bypass=1` in the link bench | tt and ff_cold_rhigh: 274 s against 326 s, but at ff_cold_rhigh the distortion moved by -138 ps, the falling delay by -114 ps, the carrier at the gates by -1.7 mV and the detector swing by -8.7%, far beyond the tolerances; the cause inside ngspice was not traced | no |
