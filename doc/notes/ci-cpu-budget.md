@@ -27,7 +27,9 @@ With the model bench at five corners (about 2 CPU-minutes each), its planted fau
 | link, the specification's rows (PRBS7 and 35 mV at five corners) | 10 | 29.5 | 27.4 | 40 |
 | link, the project's rows (codes 4 and 8, the offset extremes) | 12 | 34.0 | 9.2 | 12 |
 | cmti, 0.1 and 100 kV/us and the stretch row | 44 | 27.8 | 30.7 | 22 |
-| trim (80 samples) and drift (40 samples) | 120 | 26.0 | 24.5 | 30 |
+| trim (80 samples) | 80 | 15.2 | 13.5 | |
+| drift (40 samples) | 40 | 10.8 | 10.9 | |
+| trim and drift together | 120 | 26.0 | 24.5 | 30 |
 | model bench | 5 | 9.1 | 8.0 | |
 | planted faults | | 8.7 | 8.1 | |
 | flow, core layout, DRC and LVS | | 2.0 | 1.8 | |
