@@ -495,6 +495,8 @@ def measure_cmti(table, args):
 
     # hold and gate excursion after the step
     report.add("hold_ns", high_time(time, hold - vdd / 2, start) / NS)
+    excess = [np.maximum(gate[moving] - vdd[moving], -gate[moving]) for gate in gates]
+    report.add("gate_over_v", max(float(np.max(excess)), 0.0))
 
     # window margin
     # The window must outlast the hold's last release, so that an output
@@ -509,8 +511,6 @@ def measure_cmti(table, args):
         early = hold_falls[hold_falls <= window_end]
         release = max(early[-1], end) if early.size else end
     report.add("window_margin_ns", (window_end - release) / NS)
-    excess = [np.maximum(gate[moving] - vdd[moving], -gate[moving]) for gate in gates]
-    report.add("gate_over_v", max(float(np.max(excess)), 0.0))
     return report
 
 
