@@ -190,6 +190,13 @@ def measure_link(table, args):
     t0 = starts[0]
     stop = t0 + args.bits * bit
 
+    # A pattern longer than --bits would leave its tail unjudged.
+    late = np.concatenate((env_rise, env_fall))
+    late = late[late > stop + bit / 2]
+    if late.size:
+        raise InputError(f"{table.path}: the envelope has an edge at {late[0] / NS:.3f} ns, "
+                         f"past the {args.bits} bits judged")
+
     # env edges of the PRBS
     # Edges sit on bit boundaries, so half a bit of margin keeps the
     # boundary after the last bit out of the window.

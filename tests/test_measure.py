@@ -222,6 +222,19 @@ def test_link_without_enable(tmp_path):
     assert code == 1 and not figures and "en never rises" in stderr
 
 
+@pytest.mark.parametrize("bits, code", [(127, 0), (126, 0), (125, 2), (100, 2)])
+def test_link_bits_against_pattern(tmp_path, bits, code):
+    # The pattern ends ...1010, so judging 126 bits still holds every edge
+    # but the last fall at the pattern's end; fewer bits leave edges out.
+    code_found, figures, stderr = run_measure("link", "--bits", bits,
+                                              link_record(tmp_path / "link.dat"))
+    assert code_found == code, stderr
+    if code:
+        assert not figures and "past the" in stderr
+    else:
+        assert figures["errors"] == 0
+
+
 def test_link_record_too_short(tmp_path):
     path = link_record(tmp_path / "link.dat", stop_bits=100)
     code, figures, stderr = run_measure("link", path)
