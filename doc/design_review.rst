@@ -459,7 +459,9 @@ misses today.
        CI CPU budget).
      - The CPU-minutes and wall time of each CI run, stated in the
        README against the budget: 114.8 CPU-minutes and 20 minutes on 8
-       cores (CI run of 2026-12-21, fresh clone of commit 46f16d9).
+       cores (CI run of 2026-12-21, fresh clone of commit 46f16d9), and
+       122.9 CPU-minutes and 21 minutes for the same simulations on
+       commit f10135c.
    * - F4
      - cmti_oxide is met by one millivolt (0.299 V against 0.3 V at
        ss_cold, output low, negative 100 kV/us step).

@@ -16,9 +16,9 @@ A ground step between the transmitter and the receiver drives the barrier's C dV
 
 ## 1. Results
 
-The table lists every row of the specification and the project's own rows, from the CI run of 2026-12-21 (`.ci/run` on a fresh clone of commit 46f16d9, `signoff run` on both configurations). Every transistor figure comes from the extracted core (`olexa_core`, drawn) with the other blocks as schematics with estimated wire loads and junction areas, the clamp and event block `olexa_cmr` among them; the model rows come from the real-number model with the parameters of that corner's block runs, and the flow rows from the sequencer's routed layout. The worst value over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_cold_rhigh) is given, and over 20 fixed-seed mismatch samples where the row asks for them. The specification's link rows run one PRBS7 period; the project's link rows at threshold codes 4 and 8 and at the offset extremes run a 29-bit pattern that keeps PRBS7's longest runs with an isolated bit after each, and gave every delay and distortion within 3 ps of PRBS7 (doc/notes/ci-cpu-budget.md). Sign-off's own table marks these rows "on the schematic" because the other blocks stay schematics; each run's `cells.spice` holds the core's extraction.
+The table lists every row of the specification and the project's own rows, from the CI run of 2026-12-21 (`.ci/run` on a fresh clone of commit f10135c, `signoff run` on both configurations; an earlier run on commit 46f16d9 gave every figure to the last digit). Every transistor figure comes from the extracted core (`olexa_core`, drawn) with the other blocks as schematics with estimated wire loads and junction areas, the clamp and event block `olexa_cmr` among them; the model rows come from the real-number model with the parameters of that corner's block runs, and the flow rows from the sequencer's routed layout. The worst value over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_cold_rhigh) is given, and over 20 fixed-seed mismatch samples where the row asks for them. The specification's link rows run one PRBS7 period; the project's link rows at threshold codes 4 and 8 and at the offset extremes run a 29-bit pattern that keeps PRBS7's longest runs with an isolated bit after each, and gave every delay and distortion within 3 ps of PRBS7 (doc/notes/ci-cpu-budget.md). Sign-off's own table marks these rows "on the schematic" because the other blocks stay schematics; each run's `cells.spice` holds the core's extraction.
 
-CI took 19 min 57 s of wall time and 114.8 CPU-minutes (user and system of the whole run, children included) on 8 cores, read by `/usr/bin/time` on `bash .ci/run` in a fresh clone with nothing else running. The plan's CPU budget is 140 CPU-minutes before the transmitter and 200 with it and the band rows of the ground-step work, so that a machine with 2 cores finishes within the 120 minutes that CI allows. The budget by group, each group's measured figure and the levers taken are in doc/notes/ci-cpu-budget.md. The same run of the design before the levers took 143.1 CPU-minutes and 23 min 24 s; single runs of one deck differ by up to 30% between two such runs.
+CI took 21 min 9 s of wall time and 122.9 CPU-minutes (user and system of the whole run, children included) on 8 cores, read by `/usr/bin/time` on `bash .ci/run` in a fresh clone with nothing else running; the run on commit 46f16d9 took 19 min 57 s and 114.8 CPU-minutes for the same simulations. The plan's CPU budget is 140 CPU-minutes before the transmitter and 200 with it and the band rows of the ground-step work, so that a machine with 2 cores finishes within the 120 minutes that CI allows. The budget by group, each group's measured figure and the levers taken are in doc/notes/ci-cpu-budget.md. The same run of the design before the levers took 143.1 CPU-minutes and 23 min 24 s; single runs of one deck differ by up to 30% between two such runs.
 
 The table below gives each row's worst figure and its status.
 

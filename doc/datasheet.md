@@ -147,7 +147,7 @@ dout is the comparator output gated by ready, through a tapered inverter chain t
 
 A step of the transmitter's ground against the receiver's drives the barrier capacitance's C dV/dt (0.25 pF in the coupler model) through the secondary into the centre tap: 25 uA at 0.1 kV/us and 25 mA at 100 kV/us. The OTA of the bias loop drives the centre tap, so that current returns to it and moves the main and replica gates together rather than against each other. Two source-follower clamps in `olexa_cmr` keep the centre tap and the gates within 0.3 V of the rails at 25 mA, and small copies of them flag a step once the centre tap passes either clamp's onset (about 0.1 V and 1.1 V). The flag closes the output latch within a few hundred picoseconds, ahead of the comparator's own response, which reaches the latch 0.3 ns late. The output then stays at its last value for the step and about 100 ns after the flag falls, while the bias loop brings the centre tap back. A data edge that arrives during a step or the hold is delayed to the end of the hold; in a gate driver the ground step follows the data edge by the driver's own delay, so a held edge costs nothing in use.
 
-The cmti bench trims the receiver as the link bench does, holds the carrier on (output high) or off (output low) from before the step, and ramps the transmitter's ground at the given slew by 1 kV or for 100 ns, whichever is shorter. It counts dout crossings from the step to 175 ns after the ramp ends, plus one if ready falls, and reads the largest excursion of gp, gn and ct beyond the rails. The window must outlast the hold's last release, so that an output that goes wrong when the latch opens is counted. The bench prints that margin, and the project row cmti_window holds it at 10 ns or more (about 21 ns at ss_hot, where the hold releases 154 ns after the ramp). The table gives the output crossings at 100 kV/us and 0.1 kV/us and, where the output was held, the hold time counted from the step's start (extracted core, `olexa_cmr` schematic, CI run of 2026-12-21, commit ad9f04d). The largest excursion beyond the rails is in section 5.
+The cmti bench trims the receiver as the link bench does, holds the carrier on (output high) or off (output low) from before the step, and ramps the transmitter's ground at the given slew by 1 kV or for 100 ns, whichever is shorter. It counts dout crossings from the step to 175 ns after the ramp ends, plus one if ready falls, and reads the largest excursion of gp, gn and ct beyond the rails. The window must outlast the hold's last release, so that an output that goes wrong when the latch opens is counted. The bench prints that margin, and the project row cmti_window holds it at 10 ns or more (20.7 ns at ss_hot, where the hold releases 154 ns after the ramp; extracted core, CI run of 2026-12-21, commit f10135c). The table gives the output crossings at 100 kV/us and 0.1 kV/us and, where the output was held, the hold time counted from the step's start (extracted core, `olexa_cmr` schematic, CI run of 2026-12-21, commit ad9f04d). The largest excursion beyond the rails is in section 5.
 
 | slew (kV/us) | output | step | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh |
 |---|---|---|---|---|---|---|---|

@@ -37,7 +37,7 @@ With the model bench at five corners (about 2 CPU-minutes each), its planted fau
 | model, faults, flow and the rest together | | 25.8 | 23.2 | 36 |
 | whole run | | 143.1 | 114.8 | 140 |
 
-The whole run took 23 min 24 s of wall time before and 19 min 57 s after. One link run at tt spends 50,000 of its 54,000 time steps after the carrier's first breakpoint at 1225 ns, at a median of 14 ps, so a link run's time follows its carrier time; the cmti runs with the carrier on step at about 16 ps for the same reason.
+The whole run took 23 min 24 s of wall time before and 19 min 57 s after. A second run after the last code change (commit f10135c), whose figures all equal those of commit 46f16d9, took 122.9 CPU-minutes and 21 min 9 s, with 30.6 for the specification's link rows, 9.7 for the project's, 31.0 for cmti, 27.2 for trim and drift and 24.3 for the rest. One link run at tt spends 50,000 of its 54,000 time steps after the carrier's first breakpoint at 1225 ns, at a median of 14 ps, so a link run's time follows its carrier time; the cmti runs with the carrier on step at about 16 ps for the same reason.
 
 The same deck at the same corner took up to 30% more or less CPU time in the second run than in the first (a cmti run without carrier 10.3 s and then 17.0 s, the 35 mV link run at tt 205 s and then 178 s), so a group's figure carries about ±10%. The cmti group shows it: every cmti run is 25 ns shorter after the levers, yet the group read 30.7 against 27.8 CPU-minutes. Run one after the other at tt, with the carrier on and a positive step, the old and new cmti decks took 64.6 and 61.2 s at 100 kV/us and 90.7 and 84.6 s at 0.1 kV/us (user and system of `signoff sim` on one core), 5 to 7% less.
 
@@ -56,4 +56,4 @@ The same deck at the same corner took up to 30% more or less CPU time in the sec
 
 **The short pattern.** Over one PRBS7 period the channel's delay depends on the run before an edge by a few picoseconds only. At ff_cold_rhigh and threshold code 4 (the worst distortion) a falling edge after one bit of carrier comes 26 ps earlier than after two or more bits, and runs of two to seven bits agree within 3 ps; the rising edges after one bit of silence come 6 ps early, and after two to six bits or the long idle before the pattern they agree within 0.3 ps. The same holds at every corner and code of the project's rows, with a spread of at most 29 ps over all edges. The detector and the bias loop therefore remember about two bits. The worst distortion pairs the longest falling delay, after a long run, with the shortest rising delay, after a single bit. The pattern 1111111 0 1 000000 1 0 11 00 111 000 1 0 opens with the longest run of ones as PRBS7 does, follows it with an isolated zero and one, holds the longest run of zeros followed by an isolated one and zero, and has runs of two and three of each. It is written by `bench/prbs7.py --pattern` into `bench/link_short_envelope.inc`, and the link_short bench runs it with the link bench's channel and measurements. The specification's rows, the 35 mV stretch row among them, keep one PRBS7 period.
 
-**Fix.** CI now takes 114.8 CPU-minutes and 20 minutes of wall time on 8 cores, which leaves 85 CPU-minutes for the transmitter and the band rows under 200. The cmti group stays over its line of 22 by the measurement above; the whole run is 25 CPU-minutes under its 140.
+**Fix.** CI now takes 115 to 123 CPU-minutes and 20 to 21 minutes of wall time on 8 cores, which leaves at least 77 CPU-minutes for the transmitter and the band rows under 200. The cmti group stays over its line of 22 by the measurement above; the whole run is 17 to 25 CPU-minutes under its 140.
