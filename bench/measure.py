@@ -10,6 +10,8 @@ import numpy as np
 
 NS = 1e-9
 MV = 1e-3
+MA = 1e-3
+GHZ = 1e9
 
 # ======================================================================
 # Data files
@@ -522,6 +524,135 @@ def measure_cmti(table, args):
 
 
 # ======================================================================
+# tx  carrier start and stop, amplitude, frequency, supply current
+# ======================================================================
+
+# A settled amplitude under 1 mV is taken as no carrier, so that
+# numerical noise cannot set the 50 % and 10 % levels of a dead burst.
+CARRIER_FLOOR = 1 * MV
+
+
+def envelope_peaks(time, signal):
+    """Time and size of the largest |signal| in each half-cycle between
+    zero crossings."""
+    magnitude = np.abs(signal)
+    positive = signal > 0
+    starts = np.concatenate(([0], np.flatnonzero(positive[1:] != positive[:-1]) + 1))
+    ends = np.append(starts[1:], signal.size)
+    index = np.array([start + np.argmax(magnitude[start:end]) for start, end in zip(starts, ends)])
+    return time[index], magnitude[index]
+
+
+def level_time(times, values, level, index):
+    """Time at which the line from peak index - 1 to peak index crosses level."""
+    fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+    return times[index - 1] + fraction * (times[index] - times[index - 1])
+
+
+def measure_tx(table, args):
+    report = Report()
+    time = table.column("time")
+    din = table.column("din")
+    vdd = table.column("vdd")
+    vgd = table.column("vgd")
+    itx = table.column("itx")
+    settle = args.settle_ns * NS
+    window = args.settled_window_ns * NS
+    vin_from = args.from_ns * NS
+    idd_from = args.idd_from_ns * NS
+    idd_to = args.idd_to_ns * NS
+
+    if not time[0] <= idd_from < idd_to <= time[-1]:
+        raise InputError(f"{table.path}: the idd window from {args.idd_from_ns:g} to "
+                         f"{args.idd_to_ns:g} ns is empty or outside the record, "
+                         f"{time[0] / NS:.3f} to {time[-1] / NS:.3f} ns")
+
+    # bursts
+    rises, falls = crossings(time, din - vdd / 2, 0.0)
+    bursts = [(rise, falls[falls > rise][0]) for rise in rises if np.any(falls > rise)]
+    if not bursts:
+        raise InputError(f"{table.path}: din has no burst with both edges")
+    peak_time, peak = envelope_peaks(time, vgd)
+
+    # start and stop of each burst
+    starts, stops, settled_levels, missing = [], [], [], set()
+    for rise, fall in bursts:
+        label = f"the burst at {rise / NS:.3f} ns"
+        later = rises[rises > fall]
+        limit = later[0] if later.size else np.inf
+
+        recent = (peak_time >= max(rise, fall - window)) & (peak_time <= fall)
+        settled = float(np.mean(peak[recent])) if recent.any() else 0.0
+        settled_levels.append(settled)
+        if settled < CARRIER_FLOOR:
+            for name in ("start_ns", "stop_ns"):
+                report.miss(name, f"no carrier in the settled window of {label}")
+                missing.add(name)
+            continue
+
+        # A quiet stretch without zero crossings holds no peak, so the
+        # envelope at the din rise is taken as the last peak before it.
+        inside = (peak_time >= rise) & (peak_time < limit)
+        earlier = peak[peak_time < rise]
+        times = np.concatenate(([rise], peak_time[inside]))
+        values = np.concatenate(([earlier[-1] if earlier.size else 0.0], peak[inside]))
+
+        reached = np.flatnonzero((values >= settled / 2) & (times <= fall))
+        if not reached.size:
+            report.miss("start_ns", f"the envelope never reaches 50 % in {label}")
+            missing.add("start_ns")
+        elif reached[0] == 0:
+            report.miss("start_ns", f"the envelope is above 50 % already at the din rise of {label}")
+            missing.add("start_ns")
+        else:
+            starts.append(level_time(times, values, settled / 2, reached[0]) - rise)
+
+        last = np.flatnonzero(values >= settled / 10)[-1]
+        if last == values.size - 1:
+            end = f"the din rise at {limit / NS:.3f} ns" if later.size else "the record's end"
+            report.miss("stop_ns", f"the envelope of {label} is above 10 % until {end}")
+            missing.add("stop_ns")
+        else:
+            stops.append(level_time(times, values, settled / 10, last + 1) - fall)
+
+    if "start_ns" not in missing:
+        report.add("start_ns", max(starts) / NS)
+    if "stop_ns" not in missing:
+        report.add("stop_ns", max(stops) / NS)
+
+    # carrier amplitude over the settled parts
+    judged = [(rise, fall) for rise, fall in bursts if fall >= vin_from]
+    parts = [peak[(peak_time >= max(rise + settle, vin_from)) & (peak_time <= fall)]
+             for rise, fall in judged]
+    empty = [rise for (rise, _), part in zip(judged, parts) if not part.size]
+    if not judged:
+        report.miss("vin_min_mv and vin_max_mv", f"no burst ends after {args.from_ns:g} ns")
+    else:
+        if empty:
+            report.miss("vin_min_mv", f"no carrier peak in the settled part of the burst "
+                                      f"at {empty[0] / NS:.3f} ns")
+        else:
+            report.add("vin_min_mv", min(part.min() for part in parts) / MV)
+        if len(empty) < len(parts):
+            report.add("vin_max_mv", max(part.max() for part in parts if part.size) / MV)
+        else:
+            report.miss("vin_max_mv", "no carrier peak in any settled part")
+
+    # carrier frequency in the second half of the longest burst
+    longest = max(range(len(bursts)), key=lambda index: bursts[index][1] - bursts[index][0])
+    rise, fall = bursts[longest]
+    upward, _ = crossings(time, vgd, 0.0)
+    upward = upward[(upward >= (rise + fall) / 2) & (upward <= fall)]
+    if settled_levels[longest] < CARRIER_FLOOR or upward.size < 2:
+        report.miss("freq_ghz", f"no carrier in the longest burst, at {rise / NS:.3f} ns")
+    else:
+        report.add("freq_ghz", (upward.size - 1) / (upward[-1] - upward[0]) / GHZ)
+
+    report.add("idd_ma", time_mean(time, itx, idd_from, idd_to) / MA)
+    return report
+
+
+# ======================================================================
 # Command line
 # ======================================================================
 
@@ -562,6 +693,15 @@ def build_parser():
     cmti = commands.add_parser("cmti", help="upsets, hold time, gate excursion under a ground step")
     cmti.add_argument("file")
     cmti.set_defaults(measure=measure_cmti)
+
+    tx = commands.add_parser("tx", help="carrier start and stop, amplitude, frequency, supply current")
+    tx.add_argument("file")
+    tx.add_argument("--settle-ns", type=float, default=3.0)
+    tx.add_argument("--settled-window-ns", type=float, default=2.0)
+    tx.add_argument("--from-ns", type=float, default=0.0)
+    tx.add_argument("--idd-from-ns", type=float, required=True)
+    tx.add_argument("--idd-to-ns", type=float, required=True)
+    tx.set_defaults(measure=measure_tx)
     return parser
 
 

@@ -515,3 +515,45 @@ misses today.
      - cmti_upsets at 0.1 kV/us with the output high at ss_hot, with the
        common-mode band.
 
+
+6. Findings of the transmitter work
+===================================
+
+The transmitter of revision D, section 9, was built and run at the five
+corners with the tx, link_e2e and cmti_tx benches (schematic of olexa_tx,
+extracted receiver core). Nothing here was reviewed by a second reader.
+The table gives what the runs showed against the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - The complementary pair with an NMOS tail leaves 30 mV for the tail
+       at ss, -40 C, 1.62 V, where the PMOS pair holds the tank at 0.75 V,
+       and the oscillator never sustains.
+     - blocks the transmitter at ss_cold
+     - An NMOS pair with grounded sources, fed by PMOS sources from above.
+     - tx rows at ss_cold.
+   * - T2
+     - The tank resistance is 400 Ohm with the coupled secondary, not 754
+       Ohm, and at 45 mV a side the pair is barely nonlinear: the carrier
+       moves 0.55 mV at the gates per uA, and the current for 55 mV spans
+       330 to 515 uA over the corners.
+     - blocks the carrier window
+     - Open. A precharge that tracks the needed current and a kick that
+       does not follow the supply are the next steps.
+     - tx_vin_min, tx_vin_max, link_e2e_tpd_fall, link_e2e_pwd (pending).
+   * - T3
+     - With the transmitter on the primary, a negative 100 kV/us step swings
+       gp and gn up to 1.45 V below vss for about 2 ns while ct stays
+       within 0.21 V. The bench carrier, whose primary is held to gnd_tx,
+       stays within 0.3 V.
+     - oxide limit
+     - Open, not traced yet.
+     - cmti_tx_oxide (pending).

@@ -47,8 +47,7 @@ def write_table(path, columns):
             values.append(data)
     with open(path, "w") as handle:
         handle.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
-        for row in np.column_stack(values):
-            handle.write(" " + " ".join(f"{value: .8e}" for value in row) + "\n")
+        np.savetxt(handle, np.column_stack(values), fmt=" % .8e", delimiter="")
     return path
 
 
@@ -681,15 +680,156 @@ def test_cmti_garbled_line(tmp_path):
 
 
 # ======================================================================
+# tx
+# ======================================================================
+
+TX_BURSTS_NS = [(10.0, 30.0), (40.0, 50.0), (60.0, 70.0), (80.0, 90.0), (100.0, 110.0)]
+TX_END_NS = 120.0
+CARRIER_HZ = 2.4e9
+IDD_WINDOW = ["--idd-from-ns", 35, "--idd-to-ns", 75]
+
+
+def per_burst(value, count):
+    return list(value) if np.iterable(value) else [value] * count
+
+
+def tx_record(path, amplitude_mv=30.0, start_ns=0.8, stop_ns=1.1, bursts=TX_BURSTS_NS):
+    """Write a tx record. amplitude_mv, start_ns and stop_ns take one value
+    for every burst or a list with one per burst. The envelope ramps from
+    0 at the din rise through 50 % at start_ns. After the din fall it drops
+    to 20 % and then ramps slowly through 10 % at stop_ns, so the peaks on
+    either side of each crossing lie on one straight line."""
+    count = len(bursts)
+    amplitudes = per_burst(amplitude_mv, count)
+    starts = per_burst(start_ns, count)
+    stops = per_burst(stop_ns, count)
+    edges = [(when * NS, rising) for burst in bursts for when, rising in zip(burst, (True, False))]
+    din_points = logic_pwl(edges, 0.1 * NS)
+    time = time_grid(TX_END_NS * NS, 0.01 * NS, [when for when, _ in din_points])
+
+    # carrier envelope, each burst up to the next rise
+    envelope = np.zeros_like(time)
+    ends = [rise for rise, _ in bursts[1:]] + [TX_END_NS]
+    for (rise, fall), end, amplitude, start, stop in zip(bursts, ends, amplitudes, starts, stops):
+        corners = [rise, rise + 2 * start, fall + stop - 0.9, fall + stop - 0.4, fall + stop + 0.4]
+        shape = np.interp(time, np.array(corners) * NS, [0.0, 1.0, 1.0, 0.2, 0.0])
+        inside = (time >= rise * NS) & (time < end * NS)
+        envelope[inside] = amplitude * 1e-3 * shape[inside]
+
+    din = evaluate(din_points, time)
+    table = {
+        "time":   time,
+        "v(din)": din,
+        "v(vdd)": np.full_like(time, VDD),
+        "vgd":    envelope * np.sin(2 * np.pi * CARRIER_HZ * time),
+        "itx":    0.4e-3 + 1.6e-3 * din / VDD,
+    }
+    return write_table(path, table)
+
+
+@pytest.fixture(scope="module")
+def tx_default(tmp_path_factory):
+    return tx_record(tmp_path_factory.mktemp("tx") / "tx.dat")
+
+
+def test_tx_known_answers(tx_default):
+    # din is high for 20 of the 40 ns in the idd window
+    code, figures, stderr = run_measure("tx", *IDD_WINDOW, tx_default)
+    assert code == 0, stderr
+    assert figures["start_ns"] == pytest.approx(0.8, abs=0.02)
+    assert figures["stop_ns"] == pytest.approx(1.1, abs=0.02)
+    assert figures["vin_min_mv"] == pytest.approx(30.0, rel=0.005)
+    assert figures["vin_max_mv"] == pytest.approx(30.0, rel=0.005)
+    assert figures["freq_ghz"] == pytest.approx(2.4, rel=0.005)
+    assert figures["idd_ma"] == pytest.approx(1.2, abs=1e-4)
+
+
+def test_tx_worst_burst(tmp_path):
+    path = tx_record(tmp_path / "tx.dat", start_ns=[0.8, 0.8, 0.8, 1.4, 0.8],
+                     stop_ns=[1.1, 1.6, 1.1, 1.1, 1.1])
+    code, figures, stderr = run_measure("tx", *IDD_WINDOW, path)
+    assert code == 0, stderr
+    assert figures["start_ns"] == pytest.approx(1.4, abs=0.02)
+    assert figures["stop_ns"] == pytest.approx(1.6, abs=0.02)
+
+
+@pytest.mark.parametrize("amplitudes", [[24.0, 36.0, 30.0, 30.0, 30.0],
+                                        [30.0, 30.0, 30.0, 36.0, 24.0]])
+def test_tx_amplitude_by_burst(tmp_path, amplitudes):
+    # the levels of each burst follow its own settled amplitude
+    path = tx_record(tmp_path / "tx.dat", amplitude_mv=amplitudes)
+    code, figures, stderr = run_measure("tx", *IDD_WINDOW, path)
+    assert code == 0, stderr
+    assert figures["vin_min_mv"] == pytest.approx(24.0, rel=0.005)
+    assert figures["vin_max_mv"] == pytest.approx(36.0, rel=0.005)
+    assert figures["start_ns"] == pytest.approx(0.8, abs=0.02)
+    assert figures["stop_ns"] == pytest.approx(1.1, abs=0.02)
+
+
+def test_tx_amplitude_from(tmp_path):
+    # the long burst ends at 30 ns
+    path = tx_record(tmp_path / "tx.dat", amplitude_mv=[20.0, 30.0, 30.0, 30.0, 30.0])
+    for from_ns, vin_min in [(0.0, 20.0), (35.0, 30.0)]:
+        code, figures, stderr = run_measure("tx", *IDD_WINDOW, "--from-ns", from_ns, path)
+        assert code == 0, stderr
+        assert figures["vin_min_mv"] == pytest.approx(vin_min, rel=0.005)
+
+
+@pytest.mark.parametrize("residue_mv", [0.0, 0.01])
+def test_tx_burst_without_carrier(tmp_path, residue_mv):
+    # a residue under the 1 mV floor must not set the start and stop levels
+    path = tx_record(tmp_path / "tx.dat", amplitude_mv=[30.0, 30.0, residue_mv, 30.0, 30.0])
+    code, figures, stderr = run_measure("tx", *IDD_WINDOW, path)
+    assert code == 1
+    assert "start_ns" not in figures and "stop_ns" not in figures
+    assert "start_ns" in stderr and "stop_ns" in stderr and "60.000 ns" in stderr
+    if residue_mv:
+        assert figures["vin_min_mv"] == pytest.approx(residue_mv, rel=0.005)
+    else:
+        assert "vin_min_mv" not in figures and "vin_min_mv" in stderr
+    assert figures["vin_max_mv"] == pytest.approx(30.0, rel=0.005)
+
+
+def test_tx_carrier_stays_on(tmp_path):
+    path = tx_record(tmp_path / "tx.dat", stop_ns=[1.1, 1.1, 12.0, 1.1, 1.1])
+    code, figures, stderr = run_measure("tx", *IDD_WINDOW, path)
+    assert code == 1
+    # the next burst then starts with its envelope already high
+    assert "stop_ns" not in figures and "din rise at 80.000 ns" in stderr
+    assert "start_ns" not in figures and "din rise of the burst at 80.000 ns" in stderr
+
+
+def test_tx_incomplete_burst(tmp_path):
+    path = tx_record(tmp_path / "tx.dat", bursts=[(10.0, 130.0)])
+    code, figures, stderr = run_measure("tx", *IDD_WINDOW, path)
+    assert code == 2 and not figures and "no burst" in stderr
+
+
+def test_tx_idd_window_outside(tx_default):
+    code, figures, stderr = run_measure("tx", "--idd-from-ns", 100, "--idd-to-ns", 130, tx_default)
+    assert code == 2 and not figures and "idd window" in stderr
+
+
+def test_tx_missing_column(tmp_path, tx_default):
+    lines = [line.split() for line in tx_default.read_text().splitlines()]
+    drop = lines[0].index("vgd")
+    path = tmp_path / "tx.dat"
+    path.write_text("".join(" ".join(fields[:drop] + fields[drop + 1:]) + "\n" for fields in lines))
+    code, figures, stderr = run_measure("tx", *IDD_WINDOW, path)
+    assert code == 2 and not figures and "no column vgd" in stderr
+
+
+# ======================================================================
 # Bad input
 # ======================================================================
 
-COMMANDS = ["link", "trim", "tian", "settle", "cmti"]
+COMMANDS = ["link", "trim", "tian", "settle", "cmti", "tx"]
+OPTIONS = {"tx": IDD_WINDOW}
 
 
 @pytest.mark.parametrize("command", COMMANDS)
 def test_missing_file(tmp_path, command):
-    code, figures, stderr = run_measure(command, tmp_path / "absent.dat")
+    code, figures, stderr = run_measure(command, *OPTIONS.get(command, []), tmp_path / "absent.dat")
     assert code == 2 and not figures and "absent.dat" in stderr
 
 
@@ -697,14 +837,14 @@ def test_missing_file(tmp_path, command):
 def test_empty_file(tmp_path, command):
     path = tmp_path / "empty.dat"
     path.write_text("\n")
-    code, figures, stderr = run_measure(command, path)
+    code, figures, stderr = run_measure(command, *OPTIONS.get(command, []), path)
     assert code == 2 and not figures and "empty" in stderr
 
 
 @pytest.mark.parametrize("command", COMMANDS)
 @pytest.mark.parametrize("case", ["measure_short_line.dat", "measure_bad_value.dat"])
 def test_garbled_line(command, case):
-    code, figures, stderr = run_measure(command, CASES / case)
+    code, figures, stderr = run_measure(command, *OPTIONS.get(command, []), CASES / case)
     assert code == 2 and not figures and "line 5" in stderr
 
 
@@ -712,7 +852,7 @@ def test_garbled_line(command, case):
 def test_single_row(tmp_path, command):
     path = tmp_path / "row.dat"
     path.write_text(" time en ct\n 0 0 0\n")
-    code, figures, stderr = run_measure(command, path)
+    code, figures, stderr = run_measure(command, *OPTIONS.get(command, []), path)
     assert code == 2 and not figures and "too short" in stderr
 
 

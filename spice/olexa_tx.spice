@@ -1,0 +1,160 @@
+* ----------------------------------------------------------------------
+* olexa_tx.spice  on-off-keyed LC transmitter
+* ----------------------------------------------------------------------
+
+.subckt olexa_tx din en_tx ibias_tx pp pn vdd_tx gnd_tx
+
+* ======================================================================
+* Data input and kick
+* ======================================================================
+* The kick caps take opposite edges on pp and pn, so the charge is
+* differential. kp goes through a pass gate where kn goes through an
+* inverter, so both edges land within a few ps of each other.
+XMI1   dinb     din      vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=4 L=0.15       AD=1.16 AS=1.16 PD=8.58 PS=8.58
+XMI2   dinb     din      gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=2 L=0.15       AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMI3   dq       dinb     vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2  AD=1.16 AS=2.32 PD=4.58 PS=9.16              $ drives 160 um of quench gate
+XMI4   dq       dinb     gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=4 L=0.15       AD=1.16 AS=1.16 PD=8.58 PS=8.58              $ drives 160 um of quench gate
+XMI5   k1       dq       vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=2 L=0.15       AD=0.58 AS=0.58 PD=4.58 PS=4.58              $ kick after the quench opens
+XMI6   k1       dq       gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=1 L=0.15       AD=0.29 AS=0.29 PD=2.58 PS=2.58              $ kick after the quench opens
+XMK1   k2       k1       vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=4 L=0.15       AD=1.16 AS=1.16 PD=8.58 PS=8.58
+XMK2   k2       k1       gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=2 L=0.15       AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMK3   kn       k2       vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 AD=2.32 AS=3.48 PD=9.16 PS=13.7              $ 50 ps edge into the kick cap
+XMK4   kn       k2       gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2  AD=1.16 AS=2.32 PD=4.58 PS=9.16              $ 50 ps edge into the kick cap
+XMT1   k1       vdd_tx   k1d      gnd_tx  sky130_fd_pr__nfet_01v8 W=2 L=0.15       AD=0.58 AS=0.58 PD=4.58 PS=4.58              $ pass gate matches one inverter
+XMT2   k1       gnd_tx   k1d      vdd_tx  sky130_fd_pr__pfet_01v8 W=4 L=0.15       AD=1.16 AS=1.16 PD=8.58 PS=8.58              $ pass gate matches one inverter
+XMK5   kp       k1d      vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 AD=2.32 AS=3.48 PD=9.16 PS=13.7              $ 50 ps edge into the kick cap
+XMK6   kp       k1d      gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2  AD=1.16 AS=2.32 PD=4.58 PS=9.16              $ 50 ps edge into the kick cap
+XCK1   kp       pp       sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ sets about the settled amplitude
+XCK2   kn       pn       sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ sets about the settled amplitude
+
+* ======================================================================
+* Loop blanking
+* ======================================================================
+* The amplitude loop integrates only from 4 ns after a rising edge to
+* the falling edge, so the start and the quench never reach vctl.
+XMI9   dlyb     dly      vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=1 L=0.15       AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XMI10  dlyb     dly      gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15     AD=0.145 AS=0.145 PD=1.58 PS=1.58
+XMI11  dlyd     dlyb     vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=1 L=0.15       AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XMI12  dlyd     dlyb     gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15     AD=0.145 AS=0.145 PD=1.58 PS=1.58
+XMI13  intb     dq       vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=1 L=0.15       AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XMI14  intb     dlyd     vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=1 L=0.15       AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XMI15  intb     dq       nand     gnd_tx  sky130_fd_pr__nfet_01v8 W=1 L=0.15       AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XMI16  nand     dlyd     gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=1 L=0.15       AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XMI17  int      intb     vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=1 L=0.15       AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XMI18  int      intb     gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15     AD=0.145 AS=0.145 PD=1.58 PS=1.58
+XRBL   dq       dly      gnd_tx   sky130_fd_pr__res_high_po w=0.35 l=128   $ 130 kOhm
+XCBL   dly      gnd_tx   sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9   $ 4 ns with 130 kOhm
+
+* ======================================================================
+* Enable and arming
+* ======================================================================
+* vctl is set from the source replica from enable until the first rising
+* edge of din, then the loop holds it. The NOR latch arms on that edge.
+XME1   enb      en_tx    vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=1 L=0.15       AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XME2   enb      en_tx    gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15     AD=0.145 AS=0.145 PD=1.58 PS=1.58
+XME3   enp      enb      vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=1 L=0.15       AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XME4   enp      enb      gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15     AD=0.145 AS=0.145 PD=1.58 PS=1.58
+XML1   armp     enb      vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=2 L=0.15       AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XML2   armed    pre      armp     vdd_tx  sky130_fd_pr__pfet_01v8 W=2 L=0.15       AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XML3   armed    enb      gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15     AD=0.145 AS=0.145 PD=1.58 PS=1.58
+XML4   armed    pre      gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15     AD=0.145 AS=0.145 PD=1.58 PS=1.58
+XML5   prep     dq       vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=2 L=0.15       AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XML6   pre      armed    prep     vdd_tx  sky130_fd_pr__pfet_01v8 W=2 L=0.15       AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XML7   pre      dq       gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15     AD=0.145 AS=0.145 PD=1.58 PS=1.58
+XML8   pre      armed    gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15     AD=0.145 AS=0.145 PD=1.58 PS=1.58
+XML9   preb     pre      vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=1 L=0.15       AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XML10  preb     pre      gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15     AD=0.145 AS=0.145 PD=1.58 PS=1.58
+
+* ======================================================================
+* Bias
+* ======================================================================
+XMB0   ibias_tx ibias_tx gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=2 L=2          AD=0.58 AS=0.58 PD=4.58 PS=4.58              $ unit, 10 uA
+XMBS   ibias_tx enb      gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=1 L=0.15       AD=0.29 AS=0.29 PD=2.58 PS=2.58              $ mirrors off while disabled
+XMB3   cmlo     ibias_tx gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=2 L=2          AD=0.58 AS=0.58 PD=4.58 PS=4.58              $ unit, offset string sink
+XMB4   pb       ibias_tx gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=4 L=2          AD=1.16 AS=1.16 PD=8.58 PS=8.58              $ two units
+XMB5   vnom     ibias_tx gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2     AD=1.16 AS=2.32 PD=4.58 PS=9.16              $ four units
+XMB6   pf       ibias_tx gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=4 L=2          AD=1.16 AS=1.16 PD=8.58 PS=8.58              $ two units
+XMP0   pb       pb       vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=32 L=2 nf=4    AD=4.64 AS=6.96 PD=17.2 PS=25.7              $ 20 uA
+XMPS   pb       enp      vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=1 L=0.15       AD=0.29 AS=0.29 PD=2.58 PS=2.58              $ mirrors off while disabled
+XMP1   cmhi     pb       vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=16 L=2 nf=2    AD=2.32 AS=4.64 PD=8.58 PS=17.2              $ unit, offset string source
+XMP3   vnom     vnom     vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2   AD=1.16 AS=2.32 PD=4.58 PS=9.16              $ replica of a loop source, 1/4.4
+XMPF   pf       pf       vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2   AD=1.16 AS=2.32 PD=4.58 PS=9.16              $ replica of a floor source, 1/7.25
+XMPG   pf       enp      vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=1 L=0.15       AD=0.29 AS=0.29 PD=2.58 PS=2.58              $ floor off while disabled
+
+* ======================================================================
+* Oscillator
+* ======================================================================
+* The NMOS pair has grounded sources and the PMOS sources feed the tank
+* from above, because a complementary pair leaves no headroom for a tail
+* at ss, -40 C, 1.62 V. The quench holds pp and pn together while din is
+* low and the current keeps flowing, so the tank's common mode moves only
+* by what the oscillation itself shifts.
+XMN1   pp       pn       gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=24 AD=17.4 AS=18.8 PD=67 PS=72.5                $ moderate inversion at 200 uA
+XMN2   pn       pp       gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=24 AD=17.4 AS=18.8 PD=67 PS=72.5                $ moderate inversion at 200 uA
+XMF1   pp       pf       vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=58 L=0.5 nf=14 AD=8.41 AS=9.61 PD=33.1 PS=37.8              $ floor, 145 uA, oscillates at the cold corners alone
+XMF2   pn       pf       vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=58 L=0.5 nf=14 AD=8.41 AS=9.61 PD=33.1 PS=37.8              $ floor, 145 uA, oscillates at the cold corners alone
+XMS1   pp       tg       vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=35 L=0.5 nf=7  AD=4.35 AS=7.25 PD=16.7 PS=27.9              $ loop share, 175 uA at vnom
+XMS2   pn       tg       vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=35 L=0.5 nf=7  AD=4.35 AS=7.25 PD=16.7 PS=27.9              $ loop share, 175 uA at vnom
+XMEP   tg       enb      vctl     vdd_tx  sky130_fd_pr__pfet_01v8 W=2 L=0.15       AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMEN   tg       enp      vctl     gnd_tx  sky130_fd_pr__nfet_01v8 W=2 L=0.15       AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMEG   tg       enp      vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=1 L=0.15       AD=0.29 AS=0.29 PD=2.58 PS=2.58              $ loop share off while disabled
+XMQ    pp       dinb     pn       gnd_tx  sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 AD=11.6 AS=13 PD=44.6 PS=50.2                $ quench, about 100 Ohm at ss, -40 C
+XMQP   pp       dq       pn       vdd_tx  sky130_fd_pr__pfet_01v8 W=80 L=0.15 nf=16 AD=11.6 AS=13 PD=44.6 PS=50.2                $ cancels the NMOS gate charge
+XCT    pp       pn       sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ 2.4 GHz with the primary and the devices
+
+* ======================================================================
+* Amplitude detector
+* ======================================================================
+* The detector pair sees the tank through 1 pF, the replica pair sits
+* at cm plus and minus the string's offset. Both share one tail, so the
+* split of its current compares I0(A/nUT) with cosh(Voff/nUT), which
+* balances near A = 1.4 Voff at any temperature. The pairs run all the
+* time, so x and y are settled when a burst starts.
+XMD1   x        gd1      s        gnd_tx  sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4    AD=5.8 AS=8.7 PD=21.2 PS=31.7                $ weak inversion at 2.5 uA
+XMD2   x        gd2      s        gnd_tx  sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4    AD=5.8 AS=8.7 PD=21.2 PS=31.7                $ weak inversion at 2.5 uA
+XMR1   y        cmhi     s        gnd_tx  sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4    AD=5.8 AS=8.7 PD=21.2 PS=31.7                $ matches the detector pair
+XMR2   y        cmlo     s        gnd_tx  sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4    AD=5.8 AS=8.7 PD=21.2 PS=31.7                $ matches the detector pair
+XMBT   s        ibias_tx gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=2 L=2          AD=0.58 AS=0.58 PD=4.58 PS=4.58              $ unit, runs between bursts too
+XCC1   pp       gd1      sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 1 pF, ten times the gate
+XCC2   pn       gd2      sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 1 pF, ten times the gate
+XRG1   gd1      cm       gnd_tx   sky130_fd_pr__res_high_po w=0.35 l=5   $ 5 kOhm, a kick's offset gone in 5 ns
+XRG2   gd2      cm       gnd_tx   sky130_fd_pr__res_high_po w=0.35 l=5   $ 5 kOhm, a kick's offset gone in 5 ns
+XRO1   cmhi     cm       gnd_tx   sky130_fd_pr__res_high_po w=1 l=5.8   $ sets the amplitude
+XRO2   cm       cmlo     gnd_tx   sky130_fd_pr__res_high_po w=1 l=5.8   $ sets the amplitude
+XRM1   vdd_tx   cm       gnd_tx   sky130_fd_pr__res_high_po w=0.35 l=96    $ cm at half of vdd_tx
+XRM2   cm       gnd_tx   gnd_tx   sky130_fd_pr__res_high_po w=0.35 l=96    $ cm at half of vdd_tx
+
+* ======================================================================
+* Integrator
+* ======================================================================
+* Between bursts the output mirrors' gates are cut from x and z and
+* held off, so vctl holds its charge.
+XMX    x        x        vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=2  AD=2.32 AS=4.64 PD=8.58 PS=17.2              $ weak inversion, x well above s
+XMY    y        y        vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=2  AD=2.32 AS=4.64 PD=8.58 PS=17.2              $ weak inversion, y well above s
+XMYO   z        y        vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=2  AD=2.32 AS=4.64 PD=8.58 PS=17.2
+XMZ    z        z        gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=1 L=1          AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XMXO   vctl     gx       vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=4 L=0.5        AD=1.16 AS=1.16 PD=8.58 PS=8.58              $ a quarter of the detector share into vctl
+XMZO   vctl     gz       gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=0.42 L=1.68    AD=0.122 AS=0.122 PD=1.42 PS=1.42            $ a quarter of the replica share out of vctl
+XMGX1  x        int      gx       gnd_tx  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15    AD=0.122 AS=0.122 PD=1.42 PS=1.42
+XMGX2  x        intb     gx       vdd_tx  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15    AD=0.122 AS=0.122 PD=1.42 PS=1.42
+XMGX3  gx       int      vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15    AD=0.122 AS=0.122 PD=1.42 PS=1.42            $ off between bursts
+XMGZ1  z        int      gz       gnd_tx  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15    AD=0.122 AS=0.122 PD=1.42 PS=1.42
+XMGZ2  z        intb     gz       vdd_tx  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15    AD=0.122 AS=0.122 PD=1.42 PS=1.42
+XMGZ3  gz       intb     gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15    AD=0.122 AS=0.122 PD=1.42 PS=1.42            $ off between bursts
+XMPR   vctl     preb     vnom     vdd_tx  sky130_fd_pr__pfet_01v8 W=2 L=0.15       AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMPN   vctl     pre      vnom     gnd_tx  sky130_fd_pr__nfet_01v8 W=2 L=0.15       AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XCI    vctl     gnd_tx   sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ 0.5 pF
+
+* ======================================================================
+* Wire estimates
+* ======================================================================
+Cwpp   pp       gnd_tx   8f
+Cwpn   pn       gnd_tx   8f
+Cwk    kp       gnd_tx   3f
+Cwkn   kn       gnd_tx   3f
+Cwq    dq       gnd_tx   5f
+Cwqb   dinb     gnd_tx   5f
+Cwctl  vctl     gnd_tx   3f
+Cwtg   tg       gnd_tx   5f
+
+.ends olexa_tx

@@ -275,13 +275,59 @@ The sweep curves are drawn by `doc/sweep_plots.py` from `doc/sweep/temperature.c
 
 ![Link over carrier amplitude](sweep_amplitude.png)
 
-## 15. Limitations
+## 15. Transmitter
+
+`olexa_tx` drives the coupler's primary (pp, pn) as the inductor of an LC oscillator and keys the carrier with din. An NMOS cross-coupled pair with grounded sources is fed from above by two pairs of PMOS current sources: a fixed floor of 145 uA a side, and a loop share set by vctl. A 0.39 pF MIM capacitor across the tank sets 2.3 to 2.5 GHz with the primary's 5 nH and the devices. While din is low a switch of 80 um across the tank holds pp and pn together and the current keeps flowing, so the tank's common mode moves only by what the oscillation itself shifts, and the barrier capacitance carries almost no common-mode charge into the receiver at a data edge. At each rising edge the switch opens and two MIM capacitors of 47 fF take opposite 50 ps edges into pp and pn, which starts the oscillation within a cycle. ngspice has no device noise, and silicon starts from noise at an unknown time, so this kick is what makes the start a design figure.
+
+The amplitude loop compares a detector pair, AC-coupled to the tank through 1 pF, with a replica pair whose gates sit above and below the same centre by 10 uA through a poly resistor. Both pairs share one tail in weak inversion, so the split of its current balances near a tank amplitude of 1.4 times that offset at any temperature. Their difference is integrated into vctl (0.5 pF) from 4 ns after din rises until it falls, and held between bursts. From enable until the first rising edge of din, vctl is set from a replica of the loop share. The oscillator pair runs from vdd_tx at 1.62 V and -40 C because nothing is stacked under it. A complementary pair, as first planned, leaves 30 mV for its tail there (doc/notes/transmitter-amplitude.md).
+
+The pins are in the table below.
+
+| pin | direction | function |
+|---|---|---|
+| din | in | data, CMOS on vdd_tx; high sends carrier |
+| en_tx | in | enable, active high; low stops every current |
+| ibias_tx | in | 10 uA bias current into the pin |
+| pp, pn | out | coupler primary |
+| vdd_tx, gnd_tx | supply | 1.62 to 1.98 V, the transmitter die's own |
+
+The transmitter and the receiver are separate dies, so their corners need not agree. The transmitter's carrier window at the receiver gates (40 to 70 mV at its own corners) is meant to fall inside the receiver's tested range (35 to 70 mV, section 5), which covers every crossed pair. As built the window is missed, as the table shows. din must stay low from enable until the receiver's ready has risen, because the receiver trims with the transmitter silent. The transmitter must be enabled at least 300 ns before its first burst, so that its bias and vctl settle. Its common mode falls from vdd_tx to about 0.65 V once at enable.
+
+The table gives the transmitter's figures from the tx bench (a 200 ns burst, then 1010 at 100 Mb/s into the coupler loaded by the receiver with its code held at midscale). The source is the schematic of olexa_tx with the extracted receiver core, `signoff sim signoff/olexa.toml tx --corner C` on 2026-12-21. Start is din 50% to the gate envelope's 50% of its settled level, and stop is din 50% to the envelope below 10%. The carrier is the smallest and largest peak of gp - gn from 3 ns after din rises to its fall, over the bursts that end after 450 ns.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh | limit |
+|---|---|---|---|---|---|---|
+| start (ns) | 0.45 | 0.63 | 0.62 | 0.35 | 0.31 | 1.5 |
+| stop (ns) | 0.93 | 1.24 | 2.12 | 0.63 | 0.63 | |
+| carrier at the gates, min (mV) | 58.3 | 5.6 | 40.9 | 72.5 | 73.2 | 40 |
+| carrier at the gates, max (mV) | 72.7 | 55.0 | 58.7 | 84.1 | 89.5 | 70 |
+| frequency (GHz) | 2.42 | 2.32 | 2.32 | 2.53 | 2.34 | |
+| supply current, 100 Mb/s, half ones (mA) | 0.61 | 0.71 | 0.52 | 0.53 | 0.59 | 1.5 |
+
+The carrier window is open at four corners. The short bursts are set mostly by the kick, whose charge follows vdd_tx, and the loop starts from a fixed replica current that is 40% to 200% off the current the oscillator needs, so it is still settling when the window opens (at ss_hot it undershoots to 6 mV). The quench takes 2.1 ns at ss_cold, where the switch sees only 0.9 V of gate drive.
+
+## 16. Channel end to end
+
+`spice/olexa_link.spice` joins the transmitter, the coupler and the receiver. The link_e2e bench holds din low through the trim and then sends one PRBS7 period at 100 Mb/s on din from 1230 ns, 40 ns after ready. Delays run from din's 50% point to dout's. The figures come from the transmitter's schematic with the extracted receiver core (`signoff sim signoff/olexa.toml link_e2e --corner C`, 2026-12-21).
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh | limit |
+|---|---|---|---|---|---|---|
+| bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| rising delay, worst (ns) | 1.93 | 3.08 | 2.74 | 1.31 | 1.40 | 5 |
+| falling delay, worst (ns) | 4.03 | 5.14 | 4.77 | 3.14 | 3.76 | 5 |
+| pulse-width distortion, worst (ns) | 2.17 | 2.20 | 2.07 | 1.86 | 2.40 | 1.5 |
+| transmitter current (mA) | 0.49 | 0.57 | 0.46 | 0.47 | 0.49 | |
+
+Every bit is received, but the falling delay and the distortion miss their rows. The carrier that the transmitter sets runs above the receiver's tested range in the first bursts after the loop is armed and at the fast corners, and the receiver's falling delay grows with the carrier (section 14). The peak at the gates over the pattern is 245 to 357 mV, set while the amplitude loop settles from its precharge.
+
+## 17. Limitations
 
 - The trim drift rows are open. A part trimmed at one end of the range can carry up to about 8.5 mV of residual offset to the other end (section 6.3). Re-enable after a large temperature change.
 - At threshold code 4 the distortion is 1.51 ns at ff_cold_rhigh, over the 1.5 ns limit (section 5). Code 4 now holds at ss_cold (1.06 ns), and codes 6 and 8 hold at every corner.
 - Distortion exceeds 1.5 ns at 35 mV and ss_hot and at 70 mV and ss_cold in the sweep (section 14), and the CI run's 35 mV case at ss_hot gives 1.89 ns. The specified carrier is 49 mV.
 - Current-factor mismatch is not modelled by the kit for nfet_01v8 (section 6.3).
 - Ground steps of 0.1 kV/us upset the output in 12 of the 20 cases over the five corners, among them the positive step with the output low at every corner (section 9). At 100 kV/us the output holds in 19 of the 20 cases, and the negative step with the output high upsets it at ss_cold (section 5). Between the two, a positive 10 kV/us step with the output low and a 1 kV/us step held for 200 ns upset the output at tt (outside CI, section 9).
+- The transmitter's carrier window and the end-to-end falling delay and distortion are open (sections 15 and 16). The real-number model does not include the transmitter yet.
 - The clamp and event block (`olexa_cmr`) is simulated as a schematic with estimated wire loads; it is not drawn yet.
 - The sequencer's power is the flow's estimate with default activity, not a simulated workload, and the routed netlist is checked by the flow's own steps only.
 - dp with no carrier falls to 0.91 V at ss_hot, below the 1.0 V target of the plan; the baseband input keeps about 50 mV above its need with the carrier on.
