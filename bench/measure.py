@@ -543,10 +543,18 @@ def envelope_peaks(time, signal):
     return time[index], magnitude[index]
 
 
-def level_time(times, values, level, index):
-    """Time at which the line from peak index - 1 to peak index crosses level."""
+# A quenched tank has no zero crossings for a long stretch, so the next
+# peak after the last large one can lie tens of ns away. The line to it
+# is cut at one carrier period, or a collapsed envelope would read late.
+LONGEST_GAP = 0.42 * NS
+
+
+def level_time(times, values, level, index, longest=np.inf):
+    """Time at which the line from peak index - 1 to peak index crosses
+    level, with the second peak brought to within longest of the first."""
+    span = min(times[index] - times[index - 1], longest)
     fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
-    return times[index - 1] + fraction * (times[index] - times[index - 1])
+    return times[index - 1] + fraction * span
 
 
 def measure_tx(table, args):
@@ -613,7 +621,7 @@ def measure_tx(table, args):
             report.miss("stop_ns", f"the envelope of {label} is above 10 % until {end}")
             missing.add("stop_ns")
         else:
-            stops.append(level_time(times, values, settled / 10, last + 1) - fall)
+            stops.append(level_time(times, values, settled / 10, last + 1, LONGEST_GAP) - fall)
 
     if "start_ns" not in missing:
         report.add("start_ns", max(starts) / NS)

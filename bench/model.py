@@ -39,9 +39,19 @@ STEP_ON_NS = 10.0
 STEP_OFF_NS = 35.0
 GRID_S = 5e-12
 
+# transmitter burst fit
+TX_SETTLE_NS = 3.0
+TX_WINDOW_NS = (-0.5, 3.0)
+TX_DELAY_MAX_NS = 3.0
+TX_TAU_NS = (0.005, 5.0)
+# The kick can overshoot the settled carrier by about a fifth, which one
+# pole does not follow, so the misfit allowed is 30% of the carrier.
+TX_FIT_RMS = 0.3
+TX_FIT_PEAKS = 5
+
 MODEL_SOURCES = ["model/olexa_detector_model.sv", "model/olexa_baseband_model.sv",
                  "model/olexa_slicer_model.sv", "model/olexa_rx_model.sv",
-                 "rtl/olexa_trim.sv", "bench/model/olexa_model_tb.sv"]
+                 "model/olexa_tx_model.sv", "rtl/olexa_trim.sv", "bench/model/olexa_model_tb.sv"]
 
 
 class BenchError(Exception):
@@ -217,6 +227,85 @@ def baseband_figures(table, slicer_trip_mv, on_ns=STEP_ON_NS, off_ns=STEP_OFF_NS
             "slicer_delay_fall_ns": (out_fall - cross_off) / NS}
 
 
+def delayed_pole(times, edge, level, delay, tau, rising):
+    """Envelope after one din edge: held for the delay, then one pole
+    toward the level when rising or toward zero when falling."""
+    decay = np.exp(-np.maximum(times - edge - delay, 0.0) / tau)
+    return level * (1 - decay) if rising else level * decay
+
+
+def fit_edge(times, values, edge, level, rising):
+    """Delay and time constant of delayed_pole that best follow the
+    envelope peaks around one din edge."""
+    def rms(delay, tau):
+        error = delayed_pole(times, edge, level, delay, tau, rising) - values
+        return float(np.sqrt(np.mean(error ** 2)))
+
+    def best_delay(tau):
+        return golden(lambda delay: rms(delay, tau), 0.0, TX_DELAY_MAX_NS * NS)
+
+    low, high = (bound * NS for bound in TX_TAU_NS)
+    tau = golden(lambda value: rms(best_delay(value), value), low, high)
+    delay = best_delay(tau)
+
+    name = "start" if rising else "stop"
+    if delay > 0.99 * TX_DELAY_MAX_NS * NS or tau > 0.99 * high:
+        raise BenchError(f"transmitter {name} fit ran to the end of its range "
+                         f"(delay {delay / NS:.3g} ns, time constant {tau / NS:.3g} ns)")
+    if rms(delay, tau) > TX_FIT_RMS * level:
+        raise BenchError(f"transmitter {name}: the envelope does not follow one delayed pole "
+                         f"({rms(delay, tau) / level * 100:.0f}% of the settled carrier)")
+    return delay, tau
+
+
+def bursts_of(time, din):
+    """Rising and falling crossings of din (0 to 1) that pair into bursts."""
+    rises, falls = measure.crossings(time, din, 0.5)
+    bursts = [(rise, falls[falls > rise][0]) for rise in rises if np.any(falls > rise)]
+    if not bursts:
+        raise BenchError("din has no burst with both edges")
+    return bursts
+
+
+def settled_carrier(peak_time, peak, bursts):
+    """Mean carrier peak from TX_SETTLE_NS after din rises to its fall,
+    as the transmitter rows read it."""
+    inside = np.zeros(peak_time.size, dtype=bool)
+    for rise, fall in bursts:
+        inside |= (peak_time >= rise + TX_SETTLE_NS * NS) & (peak_time <= fall)
+    if not inside.any() or peak[inside].mean() < measure.CARRIER_FLOOR:
+        raise BenchError(f"no carrier in the burst at {bursts[0][0] / NS:.3f} ns")
+    return float(peak[inside].mean())
+
+
+def transmitter_figures(table):
+    """Start, stop, time constants and settled carrier of the last burst,
+    fitted on the peak of |gp - gn| in each half cycle."""
+    time = table.column("time")
+    vgd = table.column("vgd")
+    rise, fall = bursts_of(time, table.column("din") / table.column("vdd"))[-1]
+    if fall - rise < 2 * TX_SETTLE_NS * NS:
+        raise BenchError(f"the last burst lasts {(fall - rise) / NS:.3g} ns, too short to settle")
+    peak_time, peak = measure.envelope_peaks(time, vgd)
+    level = settled_carrier(peak_time, peak, [(rise, fall)])
+
+    # start and stop
+    # A start by the kick is a step within one half cycle, so its time
+    # constant can come out at the bottom of the range, near the model's
+    # own step.
+    figures = {"tx_vin_mv": level / MV}
+    for edge, rising, delay_name, tau_name in ((rise, True, "tx_start_ns", "tx_tau_rise_ns"),
+                                               (fall, False, "tx_stop_ns", "tx_tau_fall_ns")):
+        inside = ((peak_time >= edge + TX_WINDOW_NS[0] * NS)
+                  & (peak_time <= edge + TX_WINDOW_NS[1] * NS))
+        if np.count_nonzero(inside) < TX_FIT_PEAKS:
+            raise BenchError(f"too few carrier peaks around the din edge at {edge / NS:.3f} ns")
+        delay, tau = fit_edge(peak_time[inside], peak[inside], edge, level, rising)
+        figures[delay_name] = delay / NS
+        figures[tau_name] = tau / NS
+    return figures
+
+
 def level_figures(levels):
     """Trip level, trim step and threshold step, referred to the
     detector output, from the operating points."""
@@ -316,6 +405,50 @@ def run_model(folder, parameters, bits, bit_ns, stop_ns):
 # ======================================================================
 
 
+def transmitter_part(work, held, parameters, stop_ns):
+    """Transmitter block run, the whole link on transistors and the model
+    with the transmitter in front, on the short pattern."""
+    figures = {}
+
+    # transmitter burst into the held channel
+    run_deck("tx.sp", work / "tx", held)
+    figures.update(transmitter_figures(measure.read_table(work / "tx" / "tx.dat")))
+
+    # transmitter and channel end to end, short pattern on din
+    (work / "link").mkdir(parents=True, exist_ok=True)
+    (work / "link" / "envelope.inc").write_text("\n".join(envelope_lines(PATTERN)) + "\n")
+    run_deck("link.sp", work / "link")
+    transistor_e2e = link_figures(work / "link" / "link.dat", len(PATTERN), BIT_NS)
+    table = measure.read_table(work / "link" / "carrier.dat")
+    time = table.column("time")
+    peak_time, peak = measure.envelope_peaks(time, table.column("vgd"))
+    e2e_vin = settled_carrier(peak_time, peak, bursts_of(time, table.column("env")))
+
+    transmitter = {
+        "TX_MODEL": 1,
+        "TX_VIN_MV": figures["tx_vin_mv"],
+        "TX_START_NS": figures["tx_start_ns"],
+        "TX_TAU_RISE_NS": figures["tx_tau_rise_ns"],
+        "TX_STOP_NS": figures["tx_stop_ns"],
+        "TX_TAU_FALL_NS": figures["tx_tau_fall_ns"],
+    }
+    e2e = run_model(work / "model_e2e", {**parameters, **transmitter}, PATTERN, BIT_NS, stop_ns)
+
+    reference_e2e = {"rise": transistor_e2e["tpd_rise_ns"], "fall": transistor_e2e["tpd_fall_ns"]}
+    modelled_e2e = {"rise": e2e["tpd_rise_ns"], "fall": e2e["tpd_fall_ns"]}
+    figures.update({
+        "transistor_e2e_vin_mv": e2e_vin / MV,
+        "transistor_e2e_errors": transistor_e2e["errors"],
+        "transistor_e2e_tpd_rise_ns": reference_e2e["rise"],
+        "transistor_e2e_tpd_fall_ns": reference_e2e["fall"],
+        "model_e2e_errors": e2e["errors"],
+        "model_e2e_tpd_rise_ns": modelled_e2e["rise"],
+        "model_e2e_tpd_fall_ns": modelled_e2e["fall"],
+        "e2e_tpd_error_pct": delay_error_pct(modelled_e2e, reference_e2e),
+    })
+    return figures
+
+
 def main():
     work = pathlib.Path(setting("DIR"))
     figures = {}
@@ -369,7 +502,6 @@ def main():
                      BIT_NS, START_NS + 130 * BIT_NS)
     fast = run_model(work / "model_200m", parameters, "".join(map(str, prbs7.prbs7(127))),
                      BIT_NS / 2, START_NS + 130 * BIT_NS / 2)
-
     reference = {"rise": transistor["tpd_rise_ns"], "fall": transistor["tpd_fall_ns"]}
     modelled = {"rise": short["tpd_rise_ns"], "fall": short["tpd_fall_ns"]}
     figures.update({
@@ -388,6 +520,16 @@ def main():
         "errors_200m": fast["errors"],
     })
     for name, value in figures.items():
+        print(f"{name} = {measure.format_value(value)}")
+
+    # A failed transmitter part leaves its figures out, so only the
+    # end-to-end row goes unmeasured and the receiver's rows still stand.
+    try:
+        end_to_end = transmitter_part(work, held, parameters, stop_ns)
+    except (BenchError, measure.InputError) as error:
+        print(f"model.py: transmitter part: {error}", file=sys.stderr)
+        return 0
+    for name, value in end_to_end.items():
         print(f"{name} = {measure.format_value(value)}")
     return 0
 

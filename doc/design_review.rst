@@ -550,10 +550,24 @@ The table gives what the runs showed against the plan.
        does not follow the supply are the next steps.
      - tx_vin_min, tx_vin_max, link_e2e_tpd_fall, link_e2e_pwd (pending).
    * - T3
-     - With the transmitter on the primary, a negative 100 kV/us step swings
-       gp and gn up to 1.45 V below vss for about 2 ns while ct stays
-       within 0.21 V. The bench carrier, whose primary is held to gnd_tx,
-       stays within 0.3 V.
+     - With the transmitter on the primary, a negative 100 kV/us step
+       swung gp and gn up to 1.45 V below vss for about 2 ns while ct
+       stayed within 0.21 V, because the step's current drove the NMOS
+       pair, which then oscillated against the quench. The bench
+       carrier, whose primary is held to gnd_tx, stays within 0.3 V.
      - oxide limit
-     - Open, not traced yet.
-     - cmti_tx_oxide (pending).
+     - A limiter under the pair, saturated near 2 mA, lets the current
+       lift pp and pn instead. The quench was doubled to 160 um, because
+       with the limiter the 80 um switch no longer held the pair at
+       ss_cold and the tank ran with din low.
+     - cmti_tx_oxide.
+   * - T4
+     - In a positive 100 kV/us step the barrier current pulls pp and pn
+       below gnd_tx, the pair cuts off and the carrier stops. It restarts
+       only from what is left in the tank (from noise in silicon), 30 to
+       80 ns later at tt and ss_hot and not within the window at ff_cold,
+       where dout falls when the receiver's hold releases.
+     - drops the output in a fast step
+     - Open. A restart kick while din is high and the detector reads no
+       carrier is the next step.
+     - cmti_tx_upsets (pending).

@@ -10,10 +10,10 @@
 * The kick caps take opposite edges on pp and pn, so the charge is
 * differential. kp goes through a pass gate where kn goes through an
 * inverter, so both edges land within a few ps of each other.
-XMI1   dinb     din      vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=4 L=0.15       AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XMI2   dinb     din      gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=2 L=0.15       AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XMI3   dq       dinb     vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2  AD=1.16 AS=2.32 PD=4.58 PS=9.16              $ drives 160 um of quench gate
-XMI4   dq       dinb     gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=4 L=0.15       AD=1.16 AS=1.16 PD=8.58 PS=8.58              $ drives 160 um of quench gate
+XMI1   dinb     din      vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2  AD=1.16 AS=2.32 PD=4.58 PS=9.16
+XMI2   dinb     din      gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=4 L=0.15       AD=1.16 AS=1.16 PD=8.58 PS=8.58
+XMI3   dq       dinb     vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 AD=2.32 AS=3.48 PD=9.16 PS=13.7              $ drives 320 um of quench gate
+XMI4   dq       dinb     gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2  AD=1.16 AS=2.32 PD=4.58 PS=9.16              $ drives 320 um of quench gate
 XMI5   k1       dq       vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=2 L=0.15       AD=0.58 AS=0.58 PD=4.58 PS=4.58              $ kick after the quench opens
 XMI6   k1       dq       gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=1 L=0.15       AD=0.29 AS=0.29 PD=2.58 PS=2.58              $ kick after the quench opens
 XMK1   k2       k1       vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=4 L=0.15       AD=1.16 AS=1.16 PD=8.58 PS=8.58
@@ -89,18 +89,21 @@ XMPG   pf       enp      vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=1 L=0.15    
 * at ss, -40 C, 1.62 V. The quench holds pp and pn together while din is
 * low and the current keeps flowing, so the tank's common mode moves only
 * by what the oscillation itself shifts.
-XMN1   pp       pn       gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=24 AD=17.4 AS=18.8 PD=67 PS=72.5                $ moderate inversion at 200 uA
-XMN2   pn       pp       gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=24 AD=17.4 AS=18.8 PD=67 PS=72.5                $ moderate inversion at 200 uA
-XMF1   pp       pf       vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=58 L=0.5 nf=14 AD=8.41 AS=9.61 PD=33.1 PS=37.8              $ floor, 145 uA, oscillates at the cold corners alone
-XMF2   pn       pf       vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=58 L=0.5 nf=14 AD=8.41 AS=9.61 PD=33.1 PS=37.8              $ floor, 145 uA, oscillates at the cold corners alone
+XMN1   pp       pn       cs       gnd_tx  sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=24 AD=17.4 AS=18.8 PD=67 PS=72.5                $ moderate inversion at 200 uA
+XMN2   pn       pp       cs       gnd_tx  sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=24 AD=17.4 AS=18.8 PD=67 PS=72.5                $ moderate inversion at 200 uA
+XMCL   cs       vcl      gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 AD=5.8 AS=7.25 PD=22.3 PS=27.9               $ triode at 0.6 mA, limits the pair near 2 mA in a ground step
+XMCD   vcl      vcl      gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15    AD=0.122 AS=0.122 PD=1.42 PS=1.42            $ one part in 95 of the limiter, 21 uA
+XMCB   vcl      pb       vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=32 L=2 nf=4    AD=4.64 AS=6.96 PD=17.2 PS=25.7              $ two units into the limiter's diode
+XMF1   pp       pf       vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=58 L=0.5 nf=14 AD=8.41 AS=9.61 PD=33.1 PS=37.8              $ floor, 145 uA, near the start threshold at ff, -40 C
+XMF2   pn       pf       vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=58 L=0.5 nf=14 AD=8.41 AS=9.61 PD=33.1 PS=37.8              $ floor, 145 uA, near the start threshold at ff, -40 C
 XMS1   pp       tg       vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=35 L=0.5 nf=7  AD=4.35 AS=7.25 PD=16.7 PS=27.9              $ loop share, 175 uA at vnom
 XMS2   pn       tg       vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=35 L=0.5 nf=7  AD=4.35 AS=7.25 PD=16.7 PS=27.9              $ loop share, 175 uA at vnom
 XMEP   tg       enb      vctl     vdd_tx  sky130_fd_pr__pfet_01v8 W=2 L=0.15       AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XMEN   tg       enp      vctl     gnd_tx  sky130_fd_pr__nfet_01v8 W=2 L=0.15       AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XMEG   tg       enp      vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=1 L=0.15       AD=0.29 AS=0.29 PD=2.58 PS=2.58              $ loop share off while disabled
-XMQ    pp       dinb     pn       gnd_tx  sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 AD=11.6 AS=13 PD=44.6 PS=50.2                $ quench, about 100 Ohm at ss, -40 C
-XMQP   pp       dq       pn       vdd_tx  sky130_fd_pr__pfet_01v8 W=80 L=0.15 nf=16 AD=11.6 AS=13 PD=44.6 PS=50.2                $ cancels the NMOS gate charge
-XCT    pp       pn       sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ 2.4 GHz with the primary and the devices
+XMQ    pp       dinb     pn       gnd_tx  sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=32 AD=23.2 AS=24.6 PD=89.3 PS=94.9              $ quench, holds the pair at ss, -40 C with 640 uA
+XMQP   pp       dq       pn       vdd_tx  sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=32 AD=23.2 AS=24.6 PD=89.3 PS=94.9              $ cancels the NMOS gate charge
+XCT    pp       pn       sky130_fd_pr__cap_mim_m3_1 w=13 l=13   $ 2.4 GHz with the primary and the devices
 
 * ======================================================================
 * Amplitude detector
@@ -127,6 +130,8 @@ XRM2   cm       gnd_tx   gnd_tx   sky130_fd_pr__res_high_po w=0.35 l=96    $ cm 
 * ======================================================================
 * Integrator
 * ======================================================================
+* The resistor in series with the integrating cap adds a proportional
+* path, which damps the loop against the envelope's own integration.
 * Between bursts the output mirrors' gates are cut from x and z and
 * held off, so vctl holds its charge.
 XMX    x        x        vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=2  AD=2.32 AS=4.64 PD=8.58 PS=17.2              $ weak inversion, x well above s
@@ -143,7 +148,8 @@ XMGZ2  z        intb     gz       vdd_tx  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 
 XMGZ3  gz       intb     gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15    AD=0.122 AS=0.122 PD=1.42 PS=1.42            $ off between bursts
 XMPR   vctl     preb     vnom     vdd_tx  sky130_fd_pr__pfet_01v8 W=2 L=0.15       AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XMPN   vctl     pre      vnom     gnd_tx  sky130_fd_pr__nfet_01v8 W=2 L=0.15       AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XCI    vctl     gnd_tx   sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ 0.5 pF
+XRZ    vctl     vci      gnd_tx   sky130_fd_pr__res_high_po w=0.35 l=38   $ 40 kOhm, proportional path, zero at 8 MHz
+XCI    vci      gnd_tx   sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ 0.5 pF
 
 * ======================================================================
 * Wire estimates

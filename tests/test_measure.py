@@ -799,6 +799,26 @@ def test_tx_carrier_stays_on(tmp_path):
     assert "start_ns" not in figures and "din rise of the burst at 80.000 ns" in stderr
 
 
+def test_tx_stop_before_a_quiet_stretch(tmp_path):
+    # The carrier ends abruptly at 0.5 ns after the fall and the next peak
+    # lies at the next burst, so the 10 % crossing must sit within a carrier
+    # period of the last large peak, not on the line to the far one.
+    path = tmp_path / "tx.dat"
+    tx_record(path)
+    table = np.loadtxt(path, skiprows=1)
+    time, vgd = table[:, 0], table[:, 3]
+    for _, fall in TX_BURSTS_NS:
+        quiet = (time > (fall + 0.5) * NS) & (time < (fall + 6) * NS)
+        # a residue that never crosses zero and grows to 1 uV, so the one
+        # half-cycle of the stretch has its peak at its far end
+        vgd[quiet] = 1e-6 * (time[quiet] - (fall + 0.5) * NS) / (5.5 * NS)
+    header = open(path).readline()
+    np.savetxt(path, table, header=header.strip(), comments="")
+    code, figures, stderr = run_measure("tx", *IDD_WINDOW, path)
+    assert code == 0, stderr
+    assert figures["stop_ns"] < 0.5 + 0.42
+
+
 def test_tx_incomplete_burst(tmp_path):
     path = tx_record(tmp_path / "tx.dat", bursts=[(10.0, 130.0)])
     code, figures, stderr = run_measure("tx", *IDD_WINDOW, path)

@@ -125,6 +125,61 @@ def test_slicer_that_never_switches_fails():
 
 
 # ======================================================================
+# Transmitter run
+# ======================================================================
+
+
+def transmitter_table(start_ns, tau_rise_ns, stop_ns, tau_fall_ns, level_mv=60.0, phase=0.3,
+                      bursts=((5.0, 25.0), (35.0, 65.0))):
+    grid = np.arange(0, 80 * NS, model.GRID_S)
+    din = np.zeros_like(grid)
+    target = np.zeros_like(grid)
+    for rise, fall in bursts:
+        din += step_envelope(grid, rise, fall)
+        target[(grid >= (rise + start_ns) * NS) & (grid < (fall + stop_ns) * NS)] = level_mv * 1e-3
+    envelope = model.one_pole(target, tau_rise_ns * NS, tau_fall_ns * NS)
+    return table({"time": grid, "v(din)": 1.8 * din, "v(vdd)": np.full_like(grid, 1.8),
+                  "vgd": envelope * np.sin(2 * np.pi * model.CARRIER_HZ * grid + phase)})
+
+
+@pytest.mark.parametrize("start, tau_rise, stop, tau_fall",
+                         [(0.4, 0.25, 0.9, 0.45), (0.9, 0.45, 0.4, 0.25)])
+def test_transmitter_known_answer(start, tau_rise, stop, tau_fall):
+    figures = model.transmitter_figures(transmitter_table(start, tau_rise, stop, tau_fall))
+    assert figures["tx_vin_mv"] == pytest.approx(60.0, rel=0.01)
+    assert figures["tx_start_ns"] == pytest.approx(start, abs=0.03)
+    assert figures["tx_tau_rise_ns"] == pytest.approx(tau_rise, rel=0.05)
+    assert figures["tx_stop_ns"] == pytest.approx(stop, abs=0.03)
+    assert figures["tx_tau_fall_ns"] == pytest.approx(tau_fall, rel=0.05)
+
+
+def test_transmitter_without_carrier_fails():
+    with pytest.raises(model.BenchError):
+        model.transmitter_figures(transmitter_table(0.4, 0.25, 0.9, 0.45, level_mv=0.0))
+
+
+def test_transmitter_carrier_that_outlasts_din_fails():
+    with pytest.raises(model.BenchError):
+        model.transmitter_figures(transmitter_table(0.4, 0.25, 8.0, 0.45))
+
+
+def test_transmitter_without_burst_fails():
+    with pytest.raises(model.BenchError):
+        model.transmitter_figures(transmitter_table(0.4, 0.25, 0.9, 0.45, bursts=((35.0, 90.0),)))
+
+
+def test_transmitter_record_garbled_or_short_of_a_column_fails(tmp_path):
+    path = tmp_path / "tx.dat"
+    path.write_text("time v(din) v(vdd) vgd\n0 0 1.8 0\n1e-9 1.8 1.8 x\n")
+    with pytest.raises(measure.InputError):
+        model.transmitter_figures(measure.read_table(path))
+    record = transmitter_table(0.4, 0.25, 0.9, 0.45)
+    columns = {name: values for name, values in record.vectors if name != "vgd"}
+    with pytest.raises(measure.InputError):
+        model.transmitter_figures(table(columns))
+
+
+# ======================================================================
 # Levels and agreement
 # ======================================================================
 
@@ -178,3 +233,17 @@ def test_model_delays_follow_the_slicer_delays(tmp_path):
     assert figures["errors"] == 0
     assert figures["tpd_rise_ns"] == pytest.approx(1.0, abs=0.1)
     assert figures["tpd_fall_ns"] == pytest.approx(1.5, abs=0.1)
+
+
+def test_model_delays_add_the_transmitter_start_and_stop(tmp_path):
+    parameters = {"VIN_MV": 50.0, "DET_GAIN": 0.016, "DET_TAU_RISE_NS": 0.01,
+                  "DET_TAU_FALL_NS": 0.01, "BB_TAU_NS": 0.01, "OFFSET_MV": -1.0,
+                  "STEP_MV": 2.0, "THRESHOLD_STEP_MV": 1.6667,
+                  "DELAY_RISE_NS": 1.0, "DELAY_FALL_NS": 1.5,
+                  "TX_MODEL": 1, "TX_VIN_MV": 50.0, "TX_START_NS": 0.6, "TX_TAU_RISE_NS": 0.01,
+                  "TX_STOP_NS": 0.3, "TX_TAU_FALL_NS": 0.01}
+    figures = model.run_model(tmp_path, parameters, model.PATTERN, model.BIT_NS,
+                              model.START_NS + (len(model.PATTERN) + 2) * model.BIT_NS)
+    assert figures["errors"] == 0
+    assert figures["tpd_rise_ns"] == pytest.approx(1.6, abs=0.1)
+    assert figures["tpd_fall_ns"] == pytest.approx(1.8, abs=0.1)

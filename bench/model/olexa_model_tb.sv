@@ -28,6 +28,15 @@ module olexa_model_tb;
     parameter real DELAY_FALL_NS     = 0.8;
     parameter real STEP_NS           = 0.005;
 
+    // The transmitter model, when chosen, drives the carrier from din in
+    // place of VIN_MV times the envelope.
+    parameter int  TX_MODEL          = 0;
+    parameter real TX_VIN_MV         = 55.0;
+    parameter real TX_START_NS       = 0.4;
+    parameter real TX_TAU_RISE_NS    = 0.2;
+    parameter real TX_STOP_NS        = 0.5;
+    parameter real TX_TAU_FALL_NS    = 0.3;
+
     localparam real VDD = 1.8;
 
     // ==================================================================
@@ -65,10 +74,31 @@ module olexa_model_tb;
         return bit_at($rtoi($floor((now - START_NS) / BIT_NS)));
     endfunction
 
+    // din switches where the envelope crosses its middle
+    logic din = 1'b0;
+    real  tx_mv;
+
     always #(STEP_NS) begin
         env    = envelope($realtime);
-        vin_mv = VIN_MV * env;
+        din    = env > 0.5;
+        vin_mv = TX_MODEL ? tx_mv : VIN_MV * env;
     end
+
+    generate
+        if (TX_MODEL) begin : transmitter
+            olexa_tx_model #(
+                .VIN_MV      (TX_VIN_MV),
+                .START_NS    (TX_START_NS),
+                .TAU_RISE_NS (TX_TAU_RISE_NS),
+                .STOP_NS     (TX_STOP_NS),
+                .TAU_FALL_NS (TX_TAU_FALL_NS),
+                .STEP_NS     (STEP_NS)
+            ) tx (
+                .din    (din),
+                .vin_mv (tx_mv)
+            );
+        end
+    endgenerate
 
     // ==================================================================
     // Sequencer and channel model

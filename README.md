@@ -59,15 +59,16 @@ The table below gives each row's worst figure and its status. The transmitter's 
 | cmti_window | window left after the hold's last release (ns) | 20.7 (ss_hot) | ≥ 10 | met, extracted core |
 | cmti_200 | output crossings at 200 kV/us, tt (stretch) | 0 | 0 | met, extracted core |
 | tx_start | transmitter start, din to half the settled carrier (ns) | 0.63 (ss_hot) | 1.5 | met, schematic of olexa_tx |
-| tx_vin_min | smallest settled carrier at the gates (mV) | 5.6 (ss_hot) | ≥ 40 | pending: amplitude loop still settling |
-| tx_vin_max | largest settled carrier at the gates (mV) | 89.5 (ff_cold_rhigh) | 70 | pending: kick follows the supply |
-| tx_idd | transmitter current, 100 Mb/s, half ones (mA) | 0.71 (ss_hot) | 1.5 | met, schematic of olexa_tx |
+| tx_vin_min | smallest settled carrier at the gates (mV) | 34.0 (ss_hot) | ≥ 40 | pending: amplitude loop starts far from its need |
+| tx_vin_max | largest settled carrier at the gates (mV) | 91.7 (ff_cold_rhigh) | 70 | pending: amplitude loop starts far from its need |
+| tx_idd | transmitter current, 100 Mb/s, half ones (mA) | 0.75 (ss_hot) | 1.5 | met, schematic of olexa_tx |
 | link_e2e_errors | bit errors, din to dout, PRBS7 | 0 | 0 | met, schematic of olexa_tx and extracted core |
-| link_e2e_tpd_rise | rising delay, din to dout (ns) | 3.08 (ss_hot) | 5 | met, schematic of olexa_tx and extracted core |
-| link_e2e_tpd_fall | falling delay, din to dout (ns) | 5.14 (ss_hot) | 5 | pending: carrier above the tested range |
-| link_e2e_pwd | distortion, din to dout (ns) | 2.40 (ff_cold_rhigh) | 1.5 | pending: carrier above the tested range |
-| cmti_tx_upsets | output crossings, transmitter in place, 100 kV/us | 2 (ss_cold, output high, negative) | 0 | pending: F2 |
-| cmti_tx_oxide | gp, gn, ct beyond the rails, transmitter in place (V) | 1.45 (ss_cold) | 0.3 | pending: not traced |
+| link_e2e_tpd_rise | rising delay, din to dout (ns) | 3.02 (ss_hot) | 5 | met, schematic of olexa_tx and extracted core |
+| link_e2e_tpd_fall | falling delay, din to dout (ns) | 5.05 (ss_hot) | 5 | pending: carrier above the tested range |
+| link_e2e_pwd | distortion, din to dout (ns) | 2.24 (ff_cold_rhigh) | 1.5 | pending: carrier above the tested range |
+| cmti_tx_upsets | output crossings, transmitter in place, 100 kV/us | 2 (5 of 20 cases) | 0 | pending: F2, and the carrier stops in a positive step |
+| cmti_tx_oxide | gp, gn, ct beyond the rails, transmitter in place (V) | 0.319 (ss_cold) | 0.3 | pending: 19 mV over at ss_cold |
+| model_e2e_delay | model against transistors end to end, worse delay (%) | 16.4 (ss_cold); not measured at ss_hot and ff_cold | 15 | pending: the transmitter's carrier in the link differs from its block run |
 
 The channel's configuration ended SIGNOFF OPEN and the core's own configuration SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, the loop row met on Magic's extraction, the planted layout fault caught). All three planted faults of the channel were caught: the DAC reference compensation slip fails its phase margin row, the slicer tail mirror slip fails the model's distortion row, and ready on the load edge fails the sequencer's bench. The open items, with their reasons, best figures and recorded attempts, are in `signoff/pending`: the two trim drift rows, the distortion at threshold code 4 at ff_cold_rhigh, the ground steps that still upset the output (12 of the 20 cases at 0.1 kV/us, one of them at tt, and a negative 100 kV/us step with the output high at ss_cold, where the output drops for 42 ns once the hold releases 125 ns after the step, before the centre tap has recovered), and the drawing of `olexa_cmr`. The datasheet is `doc/datasheet.md`, the review record `doc/design_review.rst`, and each design failure met so far has a note in `doc/notes/`.
 
@@ -108,7 +109,7 @@ The project needs ngspice 45 with d_cosim and `ngspice vlnggen`, Verilator, Icar
 | `spice/` | one block a file: `olexa_core`, `olexa_bias`, `olexa_bb`, `olexa_slicer`, `olexa_cmr` (centre-tap clamp and step event), `olexa_buf` (output hold and driver), the transmitter `olexa_tx`, the top levels `olexa_rx` and `olexa_link` (transmitter, coupler and receiver), the `coupler` model, and `olexa_trim` (the cosimulated sequencer with its bridges) |
 | `layout/` | the core's klayout.db drawing script, the device primitives shared by the drawn blocks, and the finger merge of its extraction |
 | `rtl/` | the trim sequencer and its d_cosim wrapper |
-| `model/` | the real-number SystemVerilog model of the channel, one block a file |
+| `model/` | the real-number SystemVerilog model of the channel and the transmitter, one block a file |
 | `flow/` | the sequencer's OpenROAD flow settings, constraints, hooks and report reader |
 | `bench/` | ngspice decks (link on PRBS7, link on the 29-bit pattern of the project's rows, trim, drift, loop, dacref, startup, noise, cmti, the held-code link, tx, link_e2e and cmti_tx with the transmitter), the link decks' shared channel, the shared stimulus, the measurement script, the model bench and its decks, the logic bench, the flow bench, the sweep, the stimulus generator, the corner runner and the cmti slew search |
 | `signoff/` | the configuration, the locked limits and the pending list |

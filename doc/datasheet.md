@@ -2,7 +2,7 @@
 
 ## 1. Description
 
-Olexa receives on-off-keyed data from DC to 100 Mb/s on a 2.4 GHz carrier through a lumped isolation transformer and gives a CMOS output that drives 1 pF. A replica-biased envelope detector sets its own zero-carrier reference, so the slicing level tracks process, supply and temperature, and a trim sequencer nulls the offset of the whole path after enable. The output holds its state through ground steps of 100 kV/us across the barrier in 19 of the 20 cases simulated (sections 5 and 9). The design uses only nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 of the SKY130 kit, and the sequencer is built from sky130_fd_sc_hd cells.
+Olexa receives on-off-keyed data from DC to 100 Mb/s on a 2.4 GHz carrier through a lumped isolation transformer and gives a CMOS output that drives 1 pF. A replica-biased envelope detector sets its own zero-carrier reference, so the slicing level tracks process, supply and temperature, and a trim sequencer nulls the offset of the whole path after enable. The output holds its state through ground steps of 100 kV/us across the barrier in 19 of the 20 cases simulated (sections 5 and 9). The matching transmitter (`olexa_tx`, section 15) keys an LC oscillator on the coupler's primary with din, and the channel end to end receives every bit of PRBS7 at every corner (section 16), though its carrier window and the end-to-end distortion are still open. The design uses only nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 of the SKY130 kit, and the sequencer is built from sky130_fd_sc_hd cells.
 
 The detector, replica and OTA core (`olexa_core`) is drawn and extracted. Each figure below names its source: the extracted core (with the other blocks as schematics with junction areas and estimated wire loads), a schematic, the real-number model or the sequencer's routed layout. Figures marked CI come from the CI run of 2026-12-21 (`.ci/run` on a fresh clone of commit ad9f04d, `signoff run signoff/olexa.toml`). The sweep and noise figures come from runs of 2026-12-21 on commit 09575f4, the design before the OTA drove the centre tap.
 
@@ -180,8 +180,11 @@ The SystemVerilog model (`model/`, one block a file) follows the signal path at 
 | baseband (`olexa_baseband_model`) | one pole on the detector swing, the stage gain divided out | BB_TAU_NS |
 | slicer (`olexa_slicer_model`) | trip level OFFSET + STEP · (code - 32 + half/2) + THRESHOLD_STEP · tcode; output after DELAY_RISE or DELAY_FALL | OFFSET_MV, STEP_MV, THRESHOLD_STEP_MV, DELAY_RISE_NS, DELAY_FALL_NS |
 | channel (`olexa_rx_model`) | dout = cmp · ready; dp_shift_mv stands for a test current into dp | none |
+| transmitter (`olexa_tx_model`) | carrier at the gates steps to VIN after START from a rising din and to zero after STOP from a falling one, through one pole, TAU_RISE while rising and TAU_FALL while falling | TX_VIN_MV, TX_START_NS, TX_TAU_RISE_NS, TX_STOP_NS, TX_TAU_FALL_NS |
 
 The detector's pole carries the coupler's envelope response too, because the block run drives the detector through the coupler. The model bench (`bench/model.py`) takes every parameter from block runs at the corner it is given, through sign-off's header and netlist, on the extracted core. A run on operating points finds the trim code as the sequencer does and reads the trip level, the trim step (codes 24 to 40) and the threshold step (code 6). A carrier step of 25 ns into the channel held at that code gives the detector's gain and its two time constants, fitted to dp - dn after a mean over one carrier period. The baseband and the slicer with its buffer, driven with the recorded dp and dn, give the baseband pole and the slicer's delay from the crossing of its own trip level to dout at half supply. A 16-bit pattern (runs of seven, three, two and one of either level) through the whole channel with its cosimulated sequencer gives the reference delays, and the model with the sequencer's RTL then runs the same bits, one PRBS7 period at 100 Mb/s and one at 200 Mb/s.
+
+The transmitter's parameters come from a block run of the transmitter into the coupler and the held channel: a 100 ns burst settles its amplitude loop, and a 30 ns burst after it is fitted. The envelope is the peak of |gp - gn| in each half cycle, and a delayed pole is fitted from 0.5 ns before to 3 ns after each din edge. The same 16-bit pattern on din through transmitter, coupler and receiver gives the end-to-end reference delays, and the model runs it with the transmitter model in front of the receiver's. The row model_e2e_delay holds the worse of the two delays within 15%. It is met at tt (14.5%) and ff_cold_rhigh (3.6%) and missed at ss_cold (16.4%), and the transmitter's block fit gives no figure at ss_hot and ff_cold (`signoff sim signoff/olexa.toml model --corner C`, 2026-12-21). In the end-to-end run the transmitter's carrier is two to three times the block run's, because its loop is still settling from the precharge (section 15), and the receiver's falling delay follows the carrier.
 
 The parameters that the CI run of 2026-12-21 (commit ad9f04d) took at each corner are given below. The slicer's delays include the output buffer's 0.3 ns data delay.
 
@@ -277,9 +280,9 @@ The sweep curves are drawn by `doc/sweep_plots.py` from `doc/sweep/temperature.c
 
 ## 15. Transmitter
 
-`olexa_tx` drives the coupler's primary (pp, pn) as the inductor of an LC oscillator and keys the carrier with din. An NMOS cross-coupled pair with grounded sources is fed from above by two pairs of PMOS current sources: a fixed floor of 145 uA a side, and a loop share set by vctl. A 0.39 pF MIM capacitor across the tank sets 2.3 to 2.5 GHz with the primary's 5 nH and the devices. While din is low a switch of 80 um across the tank holds pp and pn together and the current keeps flowing, so the tank's common mode moves only by what the oscillation itself shifts, and the barrier capacitance carries almost no common-mode charge into the receiver at a data edge. At each rising edge the switch opens and two MIM capacitors of 47 fF take opposite 50 ps edges into pp and pn, which starts the oscillation within a cycle. ngspice has no device noise, and silicon starts from noise at an unknown time, so this kick is what makes the start a design figure.
+`olexa_tx` drives the coupler's primary (pp, pn) as the inductor of an LC oscillator and keys the carrier with din. An NMOS cross-coupled pair is fed from above by two pairs of PMOS current sources: a fixed floor of 145 uA a side, and a loop share set by vctl. A 0.34 pF MIM capacitor across the tank sets 2.35 to 2.56 GHz with the primary's 5 nH and the devices. While din is low a switch of 160 um across the tank holds pp and pn together and the current keeps flowing, so the tank's common mode moves only by what the oscillation itself shifts, and the barrier capacitance carries almost no common-mode charge into the receiver at a data edge. At each rising edge the switch opens and two MIM capacitors of 47 fF take opposite 50 ps edges into pp and pn, which starts the oscillation within a cycle. ngspice has no device noise, and silicon starts from noise at an unknown time, so this kick is what makes the start a design figure. A limiter of 40 um under the pair, in triode in normal use, caps its current near 2 mA, so that a negative ground step lifts pp and pn instead of driving the pair into oscillation against the quench.
 
-The amplitude loop compares a detector pair, AC-coupled to the tank through 1 pF, with a replica pair whose gates sit above and below the same centre by 10 uA through a poly resistor. Both pairs share one tail in weak inversion, so the split of its current balances near a tank amplitude of 1.4 times that offset at any temperature. Their difference is integrated into vctl (0.5 pF) from 4 ns after din rises until it falls, and held between bursts. From enable until the first rising edge of din, vctl is set from a replica of the loop share. The oscillator pair runs from vdd_tx at 1.62 V and -40 C because nothing is stacked under it. A complementary pair, as first planned, leaves 30 mV for its tail there (doc/notes/transmitter-amplitude.md).
+The amplitude loop compares a detector pair, AC-coupled to the tank through 1 pF, with a replica pair whose gates sit above and below the same centre by 10 uA through a poly resistor. Both pairs share one tail in weak inversion, so the split of its current balances near a tank amplitude of 1.4 times that offset at any temperature. Their difference drives vctl through 40 kOhm into 0.5 pF (a proportional and an integral path) from 4 ns after din rises until it falls, and vctl holds between bursts. From enable until the first rising edge of din, vctl is set from a replica of the loop share. The oscillator runs from vdd_tx at 1.62 V and -40 C because nothing is stacked under the pair but the limiter. A complementary pair, as first planned, leaves 30 mV for its tail there (doc/notes/transmitter-amplitude.md).
 
 The pins are in the table below.
 
@@ -297,14 +300,14 @@ The table gives the transmitter's figures from the tx bench (a 200 ns burst, the
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh | limit |
 |---|---|---|---|---|---|---|
-| start (ns) | 0.45 | 0.63 | 0.62 | 0.35 | 0.31 | 1.5 |
-| stop (ns) | 0.93 | 1.24 | 2.12 | 0.63 | 0.63 | |
-| carrier at the gates, min (mV) | 58.3 | 5.6 | 40.9 | 72.5 | 73.2 | 40 |
-| carrier at the gates, max (mV) | 72.7 | 55.0 | 58.7 | 84.1 | 89.5 | 70 |
-| frequency (GHz) | 2.42 | 2.32 | 2.32 | 2.53 | 2.34 | |
-| supply current, 100 Mb/s, half ones (mA) | 0.61 | 0.71 | 0.52 | 0.53 | 0.59 | 1.5 |
+| start (ns) | 0.45 | 0.63 | 0.60 | 0.30 | 0.30 | 1.5 |
+| stop (ns) | 0.69 | 1.05 | 1.54 | 0.61 | 3.28 | |
+| carrier at the gates, min (mV) | 65.4 | 34.0 | 47.9 | 75.8 | 79.2 | 40 |
+| carrier at the gates, max (mV) | 80.0 | 58.1 | 65.7 | 89.4 | 91.7 | 70 |
+| frequency (GHz) | 2.46 | 2.36 | 2.35 | 2.56 | 2.39 | |
+| supply current, 100 Mb/s, half ones (mA) | 0.66 | 0.75 | 0.57 | 0.58 | 0.65 | 1.5 |
 
-The carrier window is open at four corners. The short bursts are set mostly by the kick, whose charge follows vdd_tx, and the loop starts from a fixed replica current that is 40% to 200% off the current the oscillator needs, so it is still settling when the window opens (at ss_hot it undershoots to 6 mV). The quench takes 2.1 ns at ss_cold, where the switch sees only 0.9 V of gate drive.
+The carrier window is open at four corners. The current that gives 55 mV spans 320 to more than 550 uA over the corners, and the loop starts from a fixed replica current of 640 uA, so it is still settling at the end of the 200 ns burst at the fast corners and undershoots at ss_hot. Faster loops killed the oscillation at the corners where the precharge is far above the need. The quench takes up to 1.5 ns, except one burst at ff_cold_rhigh whose envelope stays above 10% for 3.3 ns. In a positive ground step of 100 kV/us the barrier current pulls pp and pn below gnd_tx, the pair cuts off and the oscillation stops. It restarts only from what is left in the tank (from noise in silicon): 30 to 80 ns later in the runs at tt and ss_hot, and not within the 175 ns window at ff_cold, where dout falls when the receiver's hold releases.
 
 ## 16. Channel end to end
 
@@ -313,12 +316,21 @@ The carrier window is open at four corners. The short bursts are set mostly by t
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh | limit |
 |---|---|---|---|---|---|---|
 | bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| rising delay, worst (ns) | 1.93 | 3.08 | 2.74 | 1.31 | 1.40 | 5 |
-| falling delay, worst (ns) | 4.03 | 5.14 | 4.77 | 3.14 | 3.76 | 5 |
-| pulse-width distortion, worst (ns) | 2.17 | 2.20 | 2.07 | 1.86 | 2.40 | 1.5 |
-| transmitter current (mA) | 0.49 | 0.57 | 0.46 | 0.47 | 0.49 | |
+| rising delay, worst (ns) | 1.96 | 3.02 | 2.72 | 1.35 | 1.43 | 5 |
+| falling delay, worst (ns) | 3.91 | 5.05 | 4.70 | 3.05 | 3.61 | 5 |
+| pulse-width distortion, worst (ns) | 2.06 | 2.13 | 2.01 | 1.77 | 2.24 | 1.5 |
+| transmitter current (mA) | 0.53 | 0.61 | 0.49 | 0.50 | 0.52 | |
 
-Every bit is received, but the falling delay and the distortion miss their rows. The carrier that the transmitter sets runs above the receiver's tested range in the first bursts after the loop is armed and at the fast corners, and the receiver's falling delay grows with the carrier (section 14). The peak at the gates over the pattern is 245 to 357 mV, set while the amplitude loop settles from its precharge.
+Every bit is received, but the falling delay and the distortion miss their rows. The carrier that the transmitter sets runs above the receiver's tested range, 229 to 323 mV at the gates in the first burst after the loop is armed and above 70 mV for much of the pattern while the loop settles, and the receiver's falling delay grows with the carrier (section 14).
+
+The cmti_tx bench applies the ground step of section 9 with the transmitter in place of the bench carrier, gnd_tx under the whole transmitter, at 100 kV/us. The table gives the output crossings and the largest excursion of gp, gn or ct beyond the rails over the four cases (din low and high, either sign) at each corner, from the same runs.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh | limit |
+|---|---|---|---|---|---|---|
+| cases with an output crossing | 1 of 4 | 0 of 4 | 2 of 4 | 1 of 4 | 1 of 4 | 0 |
+| gates beyond the rails (V) | 0.21 | 0.25 | 0.32 | 0.20 | 0.18 | 0.3 |
+
+Every upset but one is the positive step with din high, where the carrier stops (section 15) and dout falls when the receiver's hold releases. The other is the negative step with the output high at ss_cold, which upsets the bench-carrier case too (section 9).
 
 ## 17. Limitations
 

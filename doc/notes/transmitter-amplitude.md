@@ -1,26 +1,40 @@
-# Transmitter carrier outside its window at the fast and hot corners
+# Transmitter carrier outside its window
 
-**Failure.** The carrier that olexa_tx sets at the receiver gates must stay within 40 to 70 mV peak over the settled part of every burst. As built, the tx bench (schematic of olexa_tx, extracted core of the receiver, `signoff sim signoff/olexa.toml tx --corner C`) gives these figures.
+**Failure.** The carrier that olexa_tx sets at the receiver gates must stay within 40 to 70 mV peak over the settled part of every burst. As built, the tx bench (schematic of olexa_tx with the extracted receiver core, `signoff sim signoff/olexa.toml tx --corner C`) gives the figures below.
 
 | corner | start (ns) | stop (ns) | carrier min (mV) | carrier max (mV) | frequency (GHz) | current (mA) |
 |---|---|---|---|---|---|---|
-| tt | 0.45 | 0.93 | 58.3 | 72.7 | 2.42 | 0.61 |
-| ss_hot | 0.63 | 1.24 | 5.6 | 55.0 | 2.32 | 0.71 |
-| ss_cold | 0.62 | 2.12 | 40.9 | 58.7 | 2.32 | 0.52 |
-| ff_cold | 0.35 | 0.63 | 72.5 | 84.1 | 2.53 | 0.53 |
-| ff_cold_rhigh | 0.31 | 0.63 | 73.2 | 89.5 | 2.34 | 0.59 |
+| tt | 0.45 | 0.69 | 65.4 | 80.0 | 2.46 | 0.66 |
+| ss_hot | 0.63 | 1.05 | 34.0 | 58.1 | 2.36 | 0.75 |
+| ss_cold | 0.60 | 1.54 | 47.9 | 65.7 | 2.35 | 0.57 |
+| ff_cold | 0.30 | 0.61 | 75.8 | 89.4 | 2.56 | 0.58 |
+| ff_cold_rhigh | 0.30 | 3.28 | 79.2 | 91.7 | 2.39 | 0.65 |
 
-Start and current meet their rows everywhere. The carrier window is missed at four corners: above 70 mV at tt and at both fast corners, and at ss_hot the long burst's amplitude is still falling through 6 mV when the window opens at 450 ns.
+Start and current meet their rows everywhere. The carrier is too high at tt and at both fast corners and too low at ss_hot.
 
-**Cause.** The tank's resistance is 400 Ohm with the coupled secondary, not the 754 Ohm of the primary alone, and 55 mV at the gates is only 45 mV on each side of the tank. At that swing the NMOS pair is barely nonlinear, so the amplitude changes by about 0.55 mV at the gates for each uA of current (48 to 109 mV for 400 to 500 uA at tt). The current that gives 55 mV ranges from 330 uA (ff, -40 C) to 515 uA (ss, 125 C). The integrator that holds the current runs only from 4 ns after din rises to its fall. A 10 ns bit leaves it 6 ns, and the short bursts are set mostly by the kick, whose charge follows vdd_tx. The 200 ns burst that should settle the loop starts 40% to 200% off the target, because the replica's precharge is a fixed current. The loop then overshoots, and at ss_hot it is still undershooting when the window opens.
+**Cause.** The tank's resistance is 400 Ohm with the coupled secondary, not the 754 Ohm of the primary alone, and 55 mV at the gates is only 45 mV on each side of the tank. At that swing the NMOS pair is barely nonlinear, so the amplitude moves about 0.5 mV at the gates for each uA of current. Runs with ideal current sources in place of the PMOS sources gave the current for about 55 mV as 320 uA at ff_cold, 360 uA at ff_cold_rhigh, 390 uA at ss_cold, 420 uA at tt and more than 550 uA at ss_hot, where 550 uA does not start at all. The loop starts from a fixed replica current (640 uA with the floor), so it must first travel 50% to 100% of the current, and in that travel it lags the envelope. It has not settled by the end of the 200 ns burst at the fast corners, and it undershoots at ss_hot. A 10 ns bit leaves the integrator 6 ns.
 
 **Attempts, in order.**
-1. The complementary cross-coupled pair of the plan, with an NMOS tail. At ss, -40 C, 1.62 V the PMOS pair holds the tank at 0.75 V and the NMOS pair leaves 30 mV for the tail, so the oscillator never sustains. The PMOS devices' threshold is near 1 V at the cold corners. This topology was replaced by an NMOS pair with grounded sources, fed by PMOS current sources from above.
-2. A plain integrator on the detector output, with vctl precharged from a replica. Integrating on top of the envelope's own integration, the loop drove the tank from 150 mV to zero at tt in 150 ns. With no noise in transient the oscillation stays dead until the next kick. A floor current (145 uA each side) now keeps the cold corners oscillating whatever vctl does.
-3. Switching the integrator's tail. The tail node's charge pumped vctl by about 3.5 mV per burst, and the 1010 bursts grew to 133 mV. The tail was then kept running and the hold was moved to the outputs.
-4. A detector pair DC-coupled to the tank, with the replica on a resistor string. The string's source and sink differed by 0.8 uA, which moved the replica's centre 7 mV from the tank's and the amplitude from 48 to 63 mV per side. The detector is now AC-coupled through 1 pF to the same centre as the replica. Its 50 kOhm bias kept a kick's differential offset for 55 ns, so it is now 5 kOhm.
-5. The tail dumped between bursts. The mirrors, at 1.25 uA into about 150 fF, took 30 to 50 ns to wake, so the loop acted in long bursts only and the short bursts drifted 10 to 20 mV above them. The detector now runs all the time, and only the output mirrors' gates are cut.
-6. Small PMOS diodes on x and y. These put x at 0.55 V, so the detector pair sat in triode and the loop switched the oscillator off at tt and ss_hot. The diodes are now 16/0.5 in weak inversion, with cm at half of vdd_tx.
-7. The kick drivers on a 1 V follower supply, so that the kick stops following vdd_tx. The kick came late and small (start 4.5 to 5.5 ns at the fast corners), and this was set aside.
+1. The complementary cross-coupled pair of the plan, with an NMOS tail. At ss, -40 C, 1.62 V the PMOS pair holds the tank at 0.75 V and the NMOS pair leaves 30 mV for the tail, so the oscillator never sustains. The PMOS threshold is near 1 V at the cold corners. This was replaced by an NMOS pair with grounded sources, fed by PMOS current sources from above.
+2. A plain integrator on the detector output, with vctl precharged from a replica. On top of the envelope's own integration the loop drove the tank from 150 mV to zero at tt in 150 ns, and with no noise in transient the oscillation stays dead until the next kick. A floor current of 145 uA a side now keeps ff_cold alive whatever vctl does.
+3. Switching the integrator's tail. The tail node's charge pumped vctl by about 3.5 mV per burst, and the 1010 bursts grew to 133 mV.
+4. A detector pair DC-coupled to the tank, with the replica on a resistor string. The string's source and sink differed by 0.8 uA, which moved the replica's centre 7 mV from the tank's and the amplitude from 48 to 63 mV a side. The detector is now AC-coupled through 1 pF to the replica's centre. A 50 kOhm bias kept a kick's differential offset for 55 ns, so it is 5 kOhm.
+5. The detector tail dumped between bursts. The mirrors, at 1.25 uA into about 150 fF, took 30 to 50 ns to wake, so the loop acted in long bursts only. The detector now runs all the time, and only the output mirrors' gates are cut.
+6. Small PMOS diodes on x and y. These put x at 0.55 V, the detector pair in triode, and the loop switched the oscillator off at tt and ss_hot. The diodes are now 16/0.5 in weak inversion, with the centre at half of vdd_tx.
+7. The kick drivers on a 1 V follower supply, so that the kick stops following vdd_tx. The kick came late and small, with starts of 4.5 to 5.5 ns at the fast corners.
+8. A 40 kOhm resistor in series with the integrating cap (a proportional path). It damps the loop, and ss_hot no longer falls to 6 mV (33 mV now). This is kept.
+9. The output mirrors at full ratio with 1 pF and 10 kOhm. The loop rang (43 to 95 mV at tt) and ss_hot died in the long burst.
+10. The precharge lowered from 640 to 450 or 510 uA. tt and ss_cold improved (58 to 72 mV and 43 to 60 mV) but ss_hot died in the long burst.
+11. A detector tail of 40 uA, for a loop four times as fast. ff_cold and ff_cold_rhigh came inside the window (48 to 64 and 52 to 72 mV), but tt, ss_hot and ss_cold died in the long burst, because the loop cut the current below threshold before the envelope answered.
+12. A detector tail of 20 uA, between the two. ss_hot died in the long burst. The tail stays at 10 uA.
+13. With the limiter below (second note), the quench of 80 um no longer held the pair at ss_cold: with din low the tank ran at 0.11 V, and the cmti_tx and link_e2e runs there crawled at 13 ps steps past their time-outs. The quench is now 160 um with its PMOS twin, the tank MIM 13 by 13 um.
 
-**What remains.** The loop needs a precharge that tracks the current the oscillator needs. That current rises about 1 uA/K, plus a process share, so a constant-gm reference in weak inversion fits it, and the loop would then start within about 10%. The kick also needs a charge that does not follow the supply. Each is a block of its own, with its start-up shown. The rows tx_vin_min and tx_vin_max stand open with the figures above. The end-to-end rows are measured with this transmitter.
+**What remains.** The current that the oscillator needs rises about 1 uA/K and with the slow process, so the precharge and the floor should come from a reference that tracks it, such as a constant-gm cell in weak inversion, and the loop then starts within about 15%. Without that, a fast loop kills the oscillation at the corners where the precharge is high and a slow one leaves the fast corners high. The kick's charge should also stop following vdd_tx. The rows tx_vin_min and tx_vin_max stand open with the figures above.
+
+# Gates beyond the rails in a negative ground step with the transmitter
+
+**Failure.** In the cmti_tx bench a negative 100 kV/us step swung gp and gn 0.40 to 1.45 V below vss, against 0.3 V for the bench carrier.
+
+**Cause.** The step's 25 mA through the barrier capacitance returns into pp and pn, and with grounded sources the NMOS pair sinks it by raising pp and pn about 0.35 V above gnd_tx. At 12 mA a side its gain overpowers the quench, so the tank oscillates at 0.4 V or more during the ramp, and the secondary carries it to the gates.
+
+**Fix.** A limiter under the pair (40 um in triode at 0.6 mA, saturated near 2 mA) caps the pair's current, so the step's current lifts pp and pn instead of driving the pair. At tt the excursion fell from 0.40 to 0.11 V with din low and from 1.31 to 0.22 V with din high, and at ss_cold with din low from 0.82 to 0.24 V.
