@@ -296,7 +296,7 @@ The pins are in the table below.
 
 The transmitter and the receiver are separate dies, so their corners need not agree. The transmitter's carrier window at the receiver gates (40 to 70 mV at its own corners) is meant to fall inside the receiver's tested range (35 to 70 mV, section 5), which covers every crossed pair. As built the window is missed, as the table shows. din must stay low from enable until the receiver's ready has risen, because the receiver trims with the transmitter silent. The transmitter must be enabled at least 300 ns before its first burst, so that its bias and vctl settle. Its common mode falls from vdd_tx to about 0.65 V once at enable.
 
-The table gives the transmitter's figures from the tx bench (a 200 ns burst, then 1010 at 100 Mb/s into the coupler loaded by the receiver with its code held at midscale). The source is the schematic of olexa_tx with the extracted receiver core, `signoff sim signoff/olexa.toml tx --corner C` on 2026-12-21. Start is din 50% to the gate envelope's 50% of its settled level, and stop is din 50% to the envelope below 10%. The carrier is the smallest and largest peak of gp - gn from 3 ns after din rises to its fall, over the bursts that end after 450 ns.
+The table gives the transmitter's figures from the tx bench (a 200 ns burst, then 1010 at 100 Mb/s into the coupler loaded by the receiver with its code held at midscale). The source is the schematic of olexa_tx with the extracted receiver core, in the CI run of 2026-12-21 on commit 02bf024. Start is din 50% to the gate envelope's 50% of its settled level, and stop is din 50% to the envelope below 10%. The carrier is the smallest and largest peak of gp - gn from 3 ns after din rises to its fall, over the bursts that end after 450 ns.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh | limit |
 |---|---|---|---|---|---|---|
@@ -311,7 +311,7 @@ The carrier window is open at four corners. The current that gives 55 mV spans 3
 
 ## 16. Channel end to end
 
-`spice/olexa_link.spice` joins the transmitter, the coupler and the receiver. The link_e2e bench holds din low through the trim and then sends one PRBS7 period at 100 Mb/s on din from 1230 ns, 40 ns after ready. Delays run from din's 50% point to dout's. The figures come from the transmitter's schematic with the extracted receiver core (`signoff sim signoff/olexa.toml link_e2e --corner C`, 2026-12-21).
+`spice/olexa_link.spice` joins the transmitter, the coupler and the receiver. The link_e2e bench holds din low through the trim and then sends one PRBS7 period at 100 Mb/s on din from 1230 ns, 40 ns after ready. Delays run from din's 50% point to dout's. The figures come from the transmitter's schematic with the extracted receiver core, in the CI run of 2026-12-21 on commit 02bf024.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh | limit |
 |---|---|---|---|---|---|---|
@@ -323,7 +323,7 @@ The carrier window is open at four corners. The current that gives 55 mV spans 3
 
 Every bit is received, but the falling delay and the distortion miss their rows. The carrier that the transmitter sets runs above the receiver's tested range, 229 to 323 mV at the gates in the first burst after the loop is armed and above 70 mV for much of the pattern while the loop settles, and the receiver's falling delay grows with the carrier (section 14).
 
-The cmti_tx bench applies the ground step of section 9 with the transmitter in place of the bench carrier, gnd_tx under the whole transmitter, at 100 kV/us. The table gives the output crossings and the largest excursion of gp, gn or ct beyond the rails over the four cases (din low and high, either sign) at each corner, from the same runs.
+The cmti_tx bench applies the ground step of section 9 with the transmitter in place of the bench carrier, gnd_tx under the whole transmitter, at 100 kV/us. The table gives the output crossings and the largest excursion of gp, gn or ct beyond the rails over the four cases (din low and high, either sign) at each corner, from the same CI run.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh | limit |
 |---|---|---|---|---|---|---|

@@ -57,3 +57,28 @@ The same deck at the same corner took up to 30% more or less CPU time in the sec
 **The short pattern.** Over one PRBS7 period the channel's delay depends on the run before an edge by a few picoseconds only. At ff_cold_rhigh and threshold code 4 (the worst distortion) a falling edge after one bit of carrier comes 26 ps earlier than after two or more bits, and runs of two to seven bits agree within 3 ps; the rising edges after one bit of silence come 6 ps early, and after two to six bits or the long idle before the pattern they agree within 0.3 ps. The same holds at every corner and code of the project's rows, with a spread of at most 29 ps over all edges. The detector and the bias loop therefore remember about two bits. The worst distortion pairs the longest falling delay, after a long run, with the shortest rising delay, after a single bit. The pattern 1111111 0 1 000000 1 0 11 00 111 000 1 0 opens with the longest run of ones as PRBS7 does, follows it with an isolated zero and one, holds the longest run of zeros followed by an isolated one and zero, and has runs of two and three of each. It is written by `bench/prbs7.py --pattern` into `bench/link_short_envelope.inc`, and the link_short bench runs it with the link bench's channel and measurements. The specification's rows, the 35 mV stretch row among them, keep one PRBS7 period.
 
 **Fix.** CI now takes 115 to 123 CPU-minutes and 20 to 21 minutes of wall time on 8 cores, which leaves at least 77 CPU-minutes for the transmitter and the band rows under 200. The cmti group stays over its line of 22 by the measurement above; the whole run is 17 to 25 CPU-minutes under its 140.
+
+## Over budget with the transmitter
+
+**Failure.** The CI run of commit 02bf024, the first with the transmitter, took 215.7 CPU-minutes and 36 min 19 s on 8 cores in a fresh clone with nothing else running, against the 200 of the plan's budget. By the CPU figure alone a 2-core machine needs at least 108 of its 120 minutes.
+
+**Measurement.** The same sampler as above read every process's CPU time by run folder. The table gives each group in CPU-minutes, against the run of commit f10135c. That run's last 24.3 CPU-minutes are split into the model bench, the faults and the rest as in the run of commit 46f16d9, which ran the same simulations.
+
+| group | runs | f10135c | 02bf024 | budget |
+|---|---|---|---|---|
+| link, the specification's rows | 10 | 30.6 | 32.7 | 40 |
+| link, the project's rows | 12 | 9.7 | 10.6 | 12 |
+| cmti | 44 | 31.0 | 32.2 | 22 |
+| trim and drift | 120 | 27.2 | 26.6 | 30 |
+| link_e2e | 5 | | 46.1 | |
+| cmti_tx | 20 | | 22.2 | |
+| tx | 5 | | 5.9 | |
+| model bench (with its transmitter part) | 5 | 8.0 | 16.8 | |
+| planted faults (the model fault reruns the model bench) | | 8.1 | 14.7 | |
+| flow, layout, unit tests and the rest | | 8.2 | 8.0 | |
+| transmitter's share (link_e2e, cmti_tx, tx, and the model's growth in its bench and fault) | | | 89.6 | 40 |
+| whole run | | 122.9 | 215.7 | 200 |
+
+**Cause.** A link_e2e run takes 9.2 CPU-minutes against 3.3 for a link run. It has 70,553 time points against 54,115 at tt, and each point costs about twice as much, with the transmitter's 100 devices and its stiff oscillator beside the receiver. The cmti_tx runs with din high carry the transmitter's carrier for about 200 ns each. The model bench now runs the transmitter's block and the whole link on the short pattern, about 100 s more a corner, and its planted fault repeats that at every corner.
+
+**Fix.** Not yet. The levers seen, none tried on a recorded run: the model's end-to-end reference on the held-code receiver from the enabled operating point, as its other block runs do, which would skip the trim of 1.2 us and save about 50 s a run (8 CPU-minutes with the fault); and the transmitter's time-step cost in the link runs, whose cause inside ngspice is not traced. The link_e2e bench must trim first, because the receiver trims with the transmitter silent, so its carrier time cannot be cut.
