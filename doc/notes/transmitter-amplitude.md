@@ -37,4 +37,4 @@ Start and current meet their rows everywhere. The carrier is too high at tt and 
 
 **Cause.** The step's 25 mA through the barrier capacitance returns into pp and pn, and with grounded sources the NMOS pair sinks it by raising pp and pn about 0.35 V above gnd_tx. At 12 mA a side its gain overpowers the quench, so the tank oscillates at 0.4 V or more during the ramp, and the secondary carries it to the gates.
 
-**Fix.** A limiter under the pair (40 um in triode at 0.6 mA, saturated near 2 mA) caps the pair's current, so the step's current lifts pp and pn instead of driving the pair. At tt the excursion fell from 0.40 to 0.11 V with din low and from 1.31 to 0.22 V with din high, and at ss_cold with din low from 0.82 to 0.24 V.
+**Fix.** A limiter under the pair (40 um in triode at 0.6 mA, saturated near 2 mA) caps the pair's current, so the step's current lifts pp and pn instead of driving the pair. At tt the excursion fell from 0.40 to 0.11 V with din low and from 1.31 to 0.21 V with din high, and at ss_cold from 0.82 to 0.24 V with din low and from 1.45 to 0.32 V with din high. The last is still 19 mV over the 0.3 V of the row. There ct sits on its lower clamp at -0.196 V, and the gates swing 0.12 V further, because din rose 20 ns before the step and the first burst after arming is about 270 mV at the gates.
