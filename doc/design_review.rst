@@ -564,9 +564,10 @@ The table gives what the runs showed against the plan.
    * - T4
      - In a positive 100 kV/us step the barrier current pulls pp and pn
        below gnd_tx, the pair cuts off and the carrier stops. It restarts
-       only from what is left in the tank (from noise in silicon), 30 to
-       80 ns later at tt and ss_hot and not within the window at ff_cold,
-       where dout falls when the receiver's hold releases.
+       only from what is left in the tank (from noise in silicon). In the
+       CI run of commit 02bf024 it restarted within the window at ss_hot
+       only, and at the other four corners dout falls when the
+       receiver's hold releases.
      - drops the output in a fast step
      - Open. A restart kick while din is high and the detector reads no
        carrier is the next step.

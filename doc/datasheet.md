@@ -301,13 +301,13 @@ The table gives the transmitter's figures from the tx bench (a 200 ns burst, the
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh | limit |
 |---|---|---|---|---|---|---|
 | start (ns) | 0.45 | 0.63 | 0.60 | 0.30 | 0.30 | 1.5 |
-| stop (ns) | 0.69 | 1.05 | 1.54 | 0.61 | 3.28 | |
+| stop (ns) | 0.69 | 1.05 | 1.54 | 0.61 | 0.67 | |
 | carrier at the gates, min (mV) | 65.4 | 34.0 | 47.9 | 75.8 | 79.2 | 40 |
 | carrier at the gates, max (mV) | 80.0 | 58.1 | 65.7 | 89.4 | 91.7 | 70 |
 | frequency (GHz) | 2.46 | 2.36 | 2.35 | 2.56 | 2.39 | |
 | supply current, 100 Mb/s, half ones (mA) | 0.66 | 0.75 | 0.57 | 0.58 | 0.65 | 1.5 |
 
-The carrier window is open at four corners. The current that gives 55 mV spans 320 to more than 550 uA over the corners, and the loop starts from a fixed replica current of 640 uA, so it is still settling at the end of the 200 ns burst at the fast corners and undershoots at ss_hot. Faster loops killed the oscillation at the corners where the precharge is far above the need. The quench takes up to 1.5 ns, except one burst at ff_cold_rhigh whose envelope stays above 10% for 3.3 ns. In a positive ground step of 100 kV/us the barrier current pulls pp and pn below gnd_tx, the pair cuts off and the oscillation stops. It restarts only from what is left in the tank (from noise in silicon): 30 to 80 ns later in the runs at tt and ss_hot, and not within the 175 ns window at ff_cold, where dout falls when the receiver's hold releases.
+The carrier window is open at four corners. The current that gives 55 mV spans 320 to more than 550 uA over the corners, and the loop starts from a fixed replica current of 640 uA, so it is still settling at the end of the 200 ns burst at the fast corners and undershoots at ss_hot. Faster loops killed the oscillation at the corners where the precharge is far above the need. The quench takes up to 1.54 ns, at ss_cold, where its switch has the least gate drive. In a positive ground step of 100 kV/us the barrier current pulls pp and pn below gnd_tx, the pair cuts off and the oscillation stops. It restarts only from what is left in the tank (from noise in silicon). In the CI run it restarted within the 175 ns window only at ss_hot, and at the other four corners dout falls when the receiver's hold releases.
 
 ## 16. Channel end to end
 

@@ -8,7 +8,7 @@
 | ss_hot | 0.63 | 1.05 | 34.0 | 58.1 | 2.36 | 0.75 |
 | ss_cold | 0.60 | 1.54 | 47.9 | 65.7 | 2.35 | 0.57 |
 | ff_cold | 0.30 | 0.61 | 75.8 | 89.4 | 2.56 | 0.58 |
-| ff_cold_rhigh | 0.30 | 3.28 | 79.2 | 91.7 | 2.39 | 0.65 |
+| ff_cold_rhigh | 0.30 | 0.67 | 79.2 | 91.7 | 2.39 | 0.65 |
 
 Start and current meet their rows everywhere. The carrier is too high at tt and at both fast corners and too low at ss_hot.
 
