@@ -81,4 +81,6 @@ The same deck at the same corner took up to 30% more or less CPU time in the sec
 
 **Cause.** A link_e2e run takes 9.2 CPU-minutes against 3.3 for a link run. It has 70,553 time points against 54,115 at tt, and each point costs about twice as much, with the transmitter's 100 devices and its stiff oscillator beside the receiver. The cmti_tx runs with din high carry the transmitter's carrier for about 200 ns each. The model bench now runs the transmitter's block and the whole link on the short pattern, about 100 s more a corner, and its planted fault repeats that at every corner.
 
+A profile of the first 100 ns of the pattern at tt (ngspice `rusage`, outside CI) separates the two. The link run took 30,931 Newton iterations and 22.9 s of matrix load, the link_e2e run 38,520 iterations and 55.6 s, so each iteration costs about twice as much with the transmitter. Without the amplitude detector and its integrator (27 devices) the load fell to 45.9 s for 41,894 iterations. A capacitor on the limiter's node, or the pair's sources grounded, changed neither the iterations nor the time.
+
 **Fix.** Not yet. The levers seen, none tried on a recorded run: the model's end-to-end reference on the held-code receiver from the enabled operating point, as its other block runs do, which would skip the trim of 1.2 us and save about 50 s a run (8 CPU-minutes with the fault); and the transmitter's time-step cost in the link runs, whose cause inside ngspice is not traced. The link_e2e bench must trim first, because the receiver trims with the transmitter silent, so its carrier time cannot be cut.
