@@ -68,7 +68,7 @@ The table below gives each row's worst figure and its status. The transmitter's 
 | link_e2e_pwd | distortion, din to dout (ns) | 2.24 (ff_cold_rhigh) | 1.5 | pending: carrier above the tested range |
 | cmti_tx_upsets | output crossings, transmitter in place, 100 kV/us | 2 (5 of 20 cases) | 0 | pending: F2, and the carrier stops in a positive step |
 | cmti_tx_oxide | gp, gn, ct beyond the rails, transmitter in place (V) | 0.319 (ss_cold) | 0.3 | pending: 19 mV over at ss_cold |
-| model_e2e_delay | model against transistors end to end, worse delay (%) | 16.4 (ss_cold); not measured at ss_hot and ff_cold | 15 | pending: the transmitter's carrier in the link differs from its block run |
+| model_e2e_delay | model against transistors end to end, worse delay (%) | 16.4 (ss_cold); no figure at ss_hot and ff_cold | 15 | pending: the transmitter's carrier in the link differs from its block run |
 
 The channel's configuration ended SIGNOFF OPEN and the core's own configuration SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, the loop row met on Magic's extraction, the planted layout fault caught). All three planted faults of the channel were caught: the DAC reference compensation slip fails its phase margin row, the slicer tail mirror slip fails the model's distortion row, and ready on the load edge fails the sequencer's bench. The open items, with their reasons, best figures and recorded attempts, are in `signoff/pending`: the two trim drift rows, the distortion at threshold code 4 at ff_cold_rhigh, the ground steps that still upset the output (12 of the 20 cases at 0.1 kV/us, one of them at tt, and a negative 100 kV/us step with the output high at ss_cold, where the output drops for 42 ns once the hold releases 125 ns after the step, before the centre tap has recovered), and the drawing of `olexa_cmr`. The datasheet is `doc/datasheet.md`, the review record `doc/design_review.rst`, and each design failure met so far has a note in `doc/notes/`.
 

@@ -184,7 +184,7 @@ The SystemVerilog model (`model/`, one block a file) follows the signal path at 
 
 The detector's pole carries the coupler's envelope response too, because the block run drives the detector through the coupler. The model bench (`bench/model.py`) takes every parameter from block runs at the corner it is given, through sign-off's header and netlist, on the extracted core. A run on operating points finds the trim code as the sequencer does and reads the trip level, the trim step (codes 24 to 40) and the threshold step (code 6). A carrier step of 25 ns into the channel held at that code gives the detector's gain and its two time constants, fitted to dp - dn after a mean over one carrier period. The baseband and the slicer with its buffer, driven with the recorded dp and dn, give the baseband pole and the slicer's delay from the crossing of its own trip level to dout at half supply. A 16-bit pattern (runs of seven, three, two and one of either level) through the whole channel with its cosimulated sequencer gives the reference delays, and the model with the sequencer's RTL then runs the same bits, one PRBS7 period at 100 Mb/s and one at 200 Mb/s.
 
-The transmitter's parameters come from a block run of the transmitter into the coupler and the held channel: a 100 ns burst settles its amplitude loop, and a 30 ns burst after it is fitted. The envelope is the peak of |gp - gn| in each half cycle, and a delayed pole is fitted from 0.5 ns before to 3 ns after each din edge. The same 16-bit pattern on din through transmitter, coupler and receiver gives the end-to-end reference delays, and the model runs it with the transmitter model in front of the receiver's. The row model_e2e_delay holds the worse of the two delays within 15%. It is met at tt (14.5%) and ff_cold_rhigh (3.6%) and missed at ss_cold (16.4%), and the transmitter's block fit gives no figure at ss_hot and ff_cold (`signoff sim signoff/olexa.toml model --corner C`, 2026-12-21). In the end-to-end run the transmitter's carrier is two to three times the block run's, because its loop is still settling from the precharge (section 15), and the receiver's falling delay follows the carrier.
+The transmitter's parameters come from a block run of the transmitter into the coupler and the held channel: a 100 ns burst settles its amplitude loop, and a 30 ns burst after it is fitted. The envelope is the peak of |gp - gn| in each half cycle, and a delayed pole is fitted from 0.5 ns before to 3 ns after each din edge. The same 16-bit pattern on din through transmitter, coupler and receiver gives the end-to-end reference delays, and the model runs it with the transmitter model in front of the receiver's. The row model_e2e_delay holds the worse of the two delays within 15%. It is met at tt (14.5%) and ff_cold_rhigh (3.6%) and missed at ss_cold (16.4%), and the transmitter's block fit gives no figure at ss_hot and ff_cold (CI run of 2026-12-21 on commit 02bf024). In the end-to-end run the transmitter's carrier is two to three times the block run's, because its loop is still settling from the precharge (section 15), and the receiver's falling delay follows the carrier.
 
 The parameters that the CI run of 2026-12-21 (commit ad9f04d) took at each corner are given below. The slicer's delays include the output buffer's 0.3 ns data delay.
 
@@ -307,7 +307,7 @@ The table gives the transmitter's figures from the tx bench (a 200 ns burst, the
 | frequency (GHz) | 2.46 | 2.36 | 2.35 | 2.56 | 2.39 | |
 | supply current, 100 Mb/s, half ones (mA) | 0.66 | 0.75 | 0.57 | 0.58 | 0.65 | 1.5 |
 
-The carrier window is open at four corners. The current that gives 55 mV spans 320 to more than 550 uA over the corners, and the loop starts from a fixed replica current of 640 uA, so it is still settling at the end of the 200 ns burst at the fast corners and undershoots at ss_hot. Faster loops killed the oscillation at the corners where the precharge is far above the need. The quench takes up to 1.54 ns, at ss_cold, where its switch has the least gate drive. In a positive ground step of 100 kV/us the barrier current pulls pp and pn below gnd_tx, the pair cuts off and the oscillation stops. It restarts only from what is left in the tank (from noise in silicon). In the CI run it restarted within the 175 ns window only at ss_hot, and at the other four corners dout falls when the receiver's hold releases.
+The carrier window is open at four corners. With mismatch it spreads further: five samples of a fixed-seed draw at tt (`--seed 7`, outside CI) give 35.5 to 85.1 mV. The current that gives 55 mV spans 320 to more than 550 uA over the corners (runs of the tx bench with ideal current sources in place of the PMOS sources, outside CI, doc/notes/transmitter-amplitude.md), and the loop starts from a fixed replica current of 640 uA, so it is still settling at the end of the 200 ns burst at the fast corners and undershoots at ss_hot. Faster loops killed the oscillation at the corners where the precharge is far above the need. The quench takes up to 1.54 ns, at ss_cold, where its switch has the least gate drive. In a positive ground step of 100 kV/us the barrier current pulls pp and pn below gnd_tx, the pair cuts off and the oscillation stops. It restarts only from what is left in the tank (from noise in silicon). In the CI run it restarted within the 175 ns window only at ss_hot, and at the other four corners dout falls when the receiver's hold releases.
 
 ## 16. Channel end to end
 
@@ -321,7 +321,7 @@ The carrier window is open at four corners. The current that gives 55 mV spans 3
 | pulse-width distortion, worst (ns) | 2.06 | 2.13 | 2.01 | 1.77 | 2.24 | 1.5 |
 | transmitter current (mA) | 0.53 | 0.61 | 0.49 | 0.50 | 0.52 | |
 
-Every bit is received, but the falling delay and the distortion miss their rows. The carrier that the transmitter sets runs above the receiver's tested range, 229 to 323 mV at the gates in the first burst after the loop is armed and above 70 mV for much of the pattern while the loop settles, and the receiver's falling delay grows with the carrier (section 14).
+Every bit is received, but the falling delay and the distortion miss their rows. The carrier that the transmitter sets runs above the receiver's tested range, 229 to 323 mV at the gates in the first burst after the loop is armed (the bench's vin_peak_mv in the same CI run) and above 70 mV for much of the pattern while the loop settles, and the receiver's falling delay grows with the carrier (section 14).
 
 The cmti_tx bench applies the ground step of section 9 with the transmitter in place of the bench carrier, gnd_tx under the whole transmitter, at 100 kV/us. The table gives the output crossings and the largest excursion of gp, gn or ct beyond the rails over the four cases (din low and high, either sign) at each corner, from the same CI run.
 

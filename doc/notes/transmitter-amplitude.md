@@ -29,6 +29,8 @@ Start and current meet their rows everywhere. The carrier is too high at tt and 
 12. A detector tail of 20 uA, between the two. ss_hot died in the long burst. The tail stays at 10 uA.
 13. With the limiter below (second note), the quench of 80 um no longer held the pair at ss_cold: with din low the tank ran at 0.11 V, and the cmti_tx and link_e2e runs there crawled at 13 ps steps past their time-outs. The quench is now 160 um with its PMOS twin, the tank MIM 13 by 13 um.
 
+**Mismatch.** On a draw that the design was not tuned on (`signoff sim signoff/olexa.toml tx --corner tt --samples 5 --seed 7`, outside CI) the carrier spans 35.5 to 85.1 mV over the five samples (one sample 35.5 to 61.6 mV, another 74.2 to 85.1 mV), against 65.4 to 80.0 mV without mismatch. The loop's reference is the match of the detector pair, the replica pair and the offset string's source and sink, so these need larger devices as well.
+
 **What remains.** The current that the oscillator needs rises about 1 uA/K and with the slow process, so the precharge and the floor should come from a reference that tracks it, such as a constant-gm cell in weak inversion, and the loop then starts within about 15%. Without that, a fast loop kills the oscillation at the corners where the precharge is high and a slow one leaves the fast corners high. The kick's charge should also stop following vdd_tx. The rows tx_vin_min and tx_vin_max stand open with the figures above.
 
 # Gates beyond the rails in a negative ground step with the transmitter
@@ -37,4 +39,20 @@ Start and current meet their rows everywhere. The carrier is too high at tt and 
 
 **Cause.** The step's 25 mA through the barrier capacitance returns into pp and pn, and with grounded sources the NMOS pair sinks it by raising pp and pn about 0.35 V above gnd_tx. At 12 mA a side its gain overpowers the quench, so the tank oscillates at 0.4 V or more during the ramp, and the secondary carries it to the gates.
 
-**Fix.** A limiter under the pair (40 um in triode at 0.6 mA, saturated near 2 mA) caps the pair's current, so the step's current lifts pp and pn instead of driving the pair. At tt the excursion fell from 0.40 to 0.11 V with din low and from 1.31 to 0.21 V with din high, and at ss_cold from 0.82 to 0.24 V with din low and from 1.45 to 0.32 V with din high. The last is still 19 mV over the 0.3 V of the row. There ct sits on its lower clamp at -0.196 V, and the gates swing 0.12 V further, because din rose 20 ns before the step and the first burst after arming is about 270 mV at the gates.
+**Fix.** A limiter under the pair (40 um in triode at 0.6 mA, saturated near 2 mA) caps the pair's current, so the step's current lifts pp and pn instead of driving the pair. At tt the excursion fell from 0.40 to 0.11 V with din low and from 1.31 to 0.21 V with din high, and at ss_cold from 0.82 to 0.24 V with din low and from 1.45 to 0.32 V with din high. The last is still 19 mV over the 0.3 V of the row. On a mismatch draw not tuned on (`--samples 3 --seed 7` at ss_cold, negative step, din high, outside CI) it reads 0.293, 0.305 and 0.311 V. There ct sits on its lower clamp at -0.196 V, and the gates swing 0.12 V further, because din rose 20 ns before the step and the first burst after arming is about 270 mV at the gates.
+
+# Transmitter stop read 3.3 ns late
+
+**Failure.** The tx bench gave a stop of 3.28 ns at ff_cold_rhigh, while every burst's envelope fell below 10% within 0.6 ns.
+
+**Cause.** The measurement interpolates the envelope between the peaks of consecutive half-cycles. After a quench the tank's residue need not cross zero, so one half-cycle can last 5 ns, and the line from the last large peak to its far peak crossed 10% late.
+
+**Fix.** The line to the next peak is cut at one carrier period (0.42 ns) when reading the stop. A test with a quiet stretch after each burst fails without the cut. The stop at ff_cold_rhigh reads 0.67 ns.
+
+# Model of the transmitter misses the end-to-end delay
+
+**Failure.** The model_e2e_delay row is missed at ss_cold (16.4%) and gives no figure at ss_hot and ff_cold (CI run of commit 02bf024). It is met at tt (14.5%) and ff_cold_rhigh (3.6%).
+
+**Cause.** The model takes the transmitter's carrier from a block run whose loop has settled for 100 ns. In the end-to-end run the first bursts follow the loop's precharge, at two to three times that carrier, and the receiver's falling delay follows the carrier. At ss_hot the block run's fitted burst is still falling, which a delayed pole does not follow (155% misfit). At ff_cold the quench ends the carrier within a few half-cycles, and the stop fit runs to the end of its range.
+
+**Fix.** None yet. The row stands on the carrier window (tx_vin_min, tx_vin_max). The fit accepts a misfit of 30% of the settled carrier and five peaks around an edge, because the kick overshoots by about a fifth and the quench leaves few half-cycles. The first cut had allowed 15% and ten peaks and was never committed.
