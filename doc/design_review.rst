@@ -307,10 +307,13 @@ far and the row or run that covers it, or the work that will cover it.
        start margin of 0.75 to 1.31, so its amplitude follows the margin
        and its envelope grows too slowly for a 1.0 ns start.
      - blocks the transmitter's rows
-     - Not built yet. The transmitter (olexa_tx) will carry an amplitude
-       loop, a larger start margin and a kick at each rising data edge.
-     - The transmitter's bench and its rows (start time, amplitude window,
-       current) and the end-to-end link rows, to be added with it.
+     - Built in olexa_tx: a kick at each rising edge, an amplitude loop
+       held between bursts, and a floor current. The start is within
+       0.63 ns at every corner (CI run of commit 02bf024). The amplitude
+       window is still missed, because the tank resistance is 400 Ohm and
+       the loop starts far from the current it needs (T2).
+     - tx_start (met); tx_vin_min, tx_vin_max and the end-to-end rows
+       (pending).
    * - E4
      - A shorting switch between dp and dn is about 10 kOhm at ss_hot, so
        about half the detector offset reaches a path search.

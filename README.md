@@ -16,9 +16,9 @@ A ground step between the transmitter and the receiver drives the barrier's C dV
 
 ## 1. Results
 
-The table lists every row of the specification and the project's own rows, from the CI run of 2026-12-21 (`.ci/run` on a fresh clone of commit 02bf024, `signoff run` on both configurations). The receiver's 439 figures equal those of the run on commit f10135c to the last digit, and the transmitter's rows are new. Every transistor figure comes from the extracted core (`olexa_core`, drawn) with the other blocks as schematics with estimated wire loads and junction areas, the clamp and event block `olexa_cmr` among them, and the transmitter `olexa_tx` is a schematic; the model rows come from the real-number model with the parameters of that corner's block runs, and the flow rows from the sequencer's routed layout. The worst value over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_cold_rhigh) is given, and over 20 fixed-seed mismatch samples where the row asks for them. The specification's link rows run one PRBS7 period; the project's link rows at threshold codes 4 and 8 and at the offset extremes run a 29-bit pattern that keeps PRBS7's longest runs with an isolated bit after each, and gave every delay and distortion within 3 ps of PRBS7 (doc/notes/ci-cpu-budget.md). Sign-off's own table marks these rows "on the schematic" because the other blocks stay schematics; each run's `cells.spice` holds the core's extraction.
+The table lists every row of the specification and the project's own rows, from the CI run of 2026-12-21 (`.ci/run` on a fresh clone of commit ee67bf4, `signoff run` on both configurations; the run of commit 02bf024 gave all 519 figures to the last digit). The receiver's 439 figures equal those of the run on commit f10135c to the last digit, and the transmitter's rows are new. Every transistor figure comes from the extracted core (`olexa_core`, drawn) with the other blocks as schematics with estimated wire loads and junction areas, the clamp and event block `olexa_cmr` among them, and the transmitter `olexa_tx` is a schematic; the model rows come from the real-number model with the parameters of that corner's block runs, and the flow rows from the sequencer's routed layout. The worst value over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_cold_rhigh) is given, and over 20 fixed-seed mismatch samples where the row asks for them. The specification's link rows run one PRBS7 period; the project's link rows at threshold codes 4 and 8 and at the offset extremes run a 29-bit pattern that keeps PRBS7's longest runs with an isolated bit after each, and gave every delay and distortion within 3 ps of PRBS7 (doc/notes/ci-cpu-budget.md). Sign-off's own table marks these rows "on the schematic" because the other blocks stay schematics; each run's `cells.spice` holds the core's extraction.
 
-CI took 36 min 19 s of wall time and 215.7 CPU-minutes (user and system of the whole run, children included) on 8 cores, read by `/usr/bin/time` on `bash .ci/run` in a fresh clone of commit 02bf024 with nothing else running. This is over the plan's budget of 200 CPU-minutes, which lets a machine with 2 cores finish within the 120 minutes that CI allows; by the CPU figure alone a 2-core machine needs at least 108 minutes. The transmitter's runs took about 90 CPU-minutes against the 40 set aside for them: link_e2e 46.1 (a run takes 9.2 CPU-minutes against 3.3 for the link bench, with 30% more time points and twice the work per point), cmti_tx 22.2, the tx bench 5.9, and the model bench's transmitter part 8.8 plus 6.6 in its planted fault, which reruns the model bench at every corner. The run before the transmitter (commit f10135c) took 122.9 CPU-minutes and 21 min 9 s. The budget by group, each group's measured figure and the levers taken and left are in doc/notes/ci-cpu-budget.md; single runs of one deck differ by up to 30% between two such runs.
+CI took 31 min 17 s of wall time and 181.6 CPU-minutes (user and system of the whole run, children included) on 8 cores, read by `/usr/bin/time` on `bash .ci/run` in a fresh clone of commit ee67bf4 with nothing else running. The run of commit 02bf024, the same simulations with every one of the 519 figures equal, took 36 min 19 s and 215.7 CPU-minutes, so the spread between two quiet runs is about 17%, and the plan's budget of 200 CPU-minutes (a 2-core machine within the 120 minutes that CI allows) is met by one run and missed by the other. The transmitter's runs took about 90 CPU-minutes of the 02bf024 run against the 40 set aside for them: link_e2e 46.1 (a run takes 9.2 CPU-minutes against 3.3 for the link bench, with 30% more time points and twice the work per point), cmti_tx 22.2, the tx bench 5.9, and the model bench's transmitter part 8.8 plus 6.6 in its planted fault, which reruns the model bench at every corner. The run before the transmitter (commit f10135c) took 122.9 CPU-minutes and 21 min 9 s. The budget by group, each group's measured figure and the levers taken and left are in doc/notes/ci-cpu-budget.md.
 
 The table below gives each row's worst figure and its status. The transmitter's rows follow the receiver's; the ground-step rows with the transmitter are over its 20 cases at 100 kV/us.
 

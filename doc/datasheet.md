@@ -340,7 +340,7 @@ Every upset but one is the positive step with din high, where the carrier stops 
 - Current-factor mismatch is not modelled by the kit for nfet_01v8 (section 6.3).
 - Ground steps of 0.1 kV/us upset the output in 12 of the 20 cases over the five corners, among them the positive step with the output low at every corner (section 9). At 100 kV/us the output holds in 19 of the 20 cases, and the negative step with the output high upsets it at ss_cold (section 5). Between the two, a positive 10 kV/us step with the output low and a 1 kV/us step held for 200 ns upset the output at tt (outside CI, section 9).
 - The transmitter's carrier window, the end-to-end falling delay and distortion, and the model's end-to-end delay are open (sections 10, 15 and 16). With the transmitter in place, a positive ground step of 100 kV/us with din high stops the carrier, which restarts only from what is left in the tank, and the output drops at four of the five corners; a negative step at ss_cold takes the gates 0.32 V below vss (section 16).
-- CI takes 216 CPU-minutes, over the budget of 200 (README).
+- CI took 181.6 and 215.7 CPU-minutes in two quiet runs of the same simulations, against a budget of 200 (README).
 - The clamp and event block (`olexa_cmr`) is simulated as a schematic with estimated wire loads; it is not drawn yet.
 - The sequencer's power is the flow's estimate with default activity, not a simulated workload, and the routed netlist is checked by the flow's own steps only.
 - dp with no carrier falls to 0.91 V at ss_hot, below the 1.0 V target of the plan; the baseband input keeps about 50 mV above its need with the carrier on.

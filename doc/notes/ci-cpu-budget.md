@@ -83,4 +83,6 @@ The same deck at the same corner took up to 30% more or less CPU time in the sec
 
 A profile of the first 100 ns of the pattern at tt (ngspice `rusage`, outside CI) separates the two. The link run took 30,931 Newton iterations and 22.9 s of matrix load, the link_e2e run 38,520 iterations and 55.6 s, so each iteration costs about twice as much with the transmitter. Without the amplitude detector and its integrator (27 devices) the load fell to 45.9 s for 41,894 iterations. A capacitor on the limiter's node, or the pair's sources grounded, changed neither the iterations nor the time.
 
+A second quiet run in a fresh clone (commit ee67bf4, the cmti decks sharing an include, every figure equal) took 181.6 CPU-minutes and 31 min 17 s. The same simulations thus read 181.6 and 215.7, so the budget is met or missed by the machine's spread, and a 2-core machine would need 91 to 108 minutes of its 120 by CPU alone.
+
 **Fix.** Not yet. The levers seen, none tried on a recorded run: the model's end-to-end reference on the held-code receiver from the enabled operating point, as its other block runs do, which would skip the trim of 1.2 us and save about 50 s a run (8 CPU-minutes with the fault); and the transmitter's time-step cost in the link runs, whose cause inside ngspice is not traced. The link_e2e bench must trim first, because the receiver trims with the transmitter silent, so its carrier time cannot be cut.
