@@ -557,6 +557,14 @@ def level_time(times, values, level, index, longest=np.inf):
     return times[index - 1] + fraction * span
 
 
+def bursts_of(time, din, vdd):
+    """Rising and falling crossings of din through vdd / 2, and the
+    bursts (rise, fall) that they pair into."""
+    rises, falls = crossings(time, din - vdd / 2, 0.0)
+    bursts = [(rise, falls[falls > rise][0]) for rise in rises if np.any(falls > rise)]
+    return rises, falls, bursts
+
+
 def measure_tx(table, args):
     report = Report()
     time = table.column("time")
@@ -576,8 +584,7 @@ def measure_tx(table, args):
                          f"{time[0] / NS:.3f} to {time[-1] / NS:.3f} ns")
 
     # bursts
-    rises, falls = crossings(time, din - vdd / 2, 0.0)
-    bursts = [(rise, falls[falls > rise][0]) for rise in rises if np.any(falls > rise)]
+    rises, falls, bursts = bursts_of(time, din, vdd)
     if not bursts:
         raise InputError(f"{table.path}: din has no burst with both edges")
     peak_time, peak = envelope_peaks(time, vgd)

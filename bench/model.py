@@ -41,9 +41,16 @@ GRID_S = 5e-12
 
 # transmitter burst fit
 TX_SETTLE_NS = 3.0
-TX_WINDOW_NS = (-0.5, 3.0)
+TX_WINDOW_NS = (-0.5, 6.0)
 TX_DELAY_MAX_NS = 3.0
-TX_TAU_NS = (0.005, 5.0)
+TX_TAU_NS = (0.005, 10.0)
+# The loop integrates from 4 ns after a rising din edge (the blanking RC
+# of olexa_tx) and settles in tens to hundreds of ns of that time.
+TX_BLANK_NS = 4.0
+TX_LOOP_NS = (2.0, 2000.0)
+# The kick sets part of the carrier within a half cycle, and the
+# envelope grows from there; its share is fitted on this grid.
+TX_KICKS = tuple(np.linspace(0.0, 0.9, 10))
 # The kick can overshoot the settled carrier by about a fifth, which one
 # pole does not follow, so the misfit allowed is 30% of the carrier.
 TX_FIT_RMS = 0.3
@@ -227,44 +234,65 @@ def baseband_figures(table, slicer_trip_mv, on_ns=STEP_ON_NS, off_ns=STEP_OFF_NS
             "slicer_delay_fall_ns": (out_fall - cross_off) / NS}
 
 
-def delayed_pole(times, edge, level, delay, tau, rising):
-    """Envelope after one din edge: held for the delay, then one pole
-    toward the level when rising or toward zero when falling."""
-    decay = np.exp(-np.maximum(times - edge - delay, 0.0) / tau)
-    return level * (1 - decay) if rising else level * decay
+def delayed_pole(times, edge, level, delay, tau, rising, kick=0.0):
+    """Envelope after a din edge: held for the delay, then one pole
+    toward the level when rising, from the kick's share of it, or toward
+    zero when falling. edge and level may be given for each time."""
+    after = np.maximum(times - edge - delay, 0.0)
+    decay = np.exp(-after / tau)
+    if not rising:
+        return level * decay
+    return np.where(times >= edge + delay, level * (1 - (1 - kick) * decay), 0.0)
 
 
 def fit_edge(times, values, edge, level, rising):
-    """Delay and time constant of delayed_pole that best follow the
-    envelope peaks around one din edge."""
-    def rms(delay, tau):
-        error = delayed_pole(times, edge, level, delay, tau, rising) - values
+    """Delay, time constant and kick of delayed_pole that best follow
+    the envelope peaks around the din edges, all edges at once. A stop
+    has no kick."""
+    def rms(delay, tau, kick):
+        error = delayed_pole(times, edge, level, delay, tau, rising, kick) - values
         return float(np.sqrt(np.mean(error ** 2)))
 
-    def best_delay(tau):
-        return golden(lambda delay: rms(delay, tau), 0.0, TX_DELAY_MAX_NS * NS)
+    def best_delay(tau, kick):
+        return golden(lambda delay: rms(delay, tau, kick), 0.0, TX_DELAY_MAX_NS * NS)
+
+    def best_tau(kick):
+        return golden(lambda value: rms(best_delay(value, kick), value, kick), low, high)
 
     low, high = (bound * NS for bound in TX_TAU_NS)
-    tau = golden(lambda value: rms(best_delay(value), value), low, high)
-    delay = best_delay(tau)
+    fits = []
+    for kick in (TX_KICKS if rising else (0.0,)):
+        tau = best_tau(kick)
+        delay = best_delay(tau, kick)
+        fits.append((rms(delay, tau, kick), delay, tau, kick))
+    _, delay, tau, kick = min(fits)
 
     name = "start" if rising else "stop"
+    scale = float(np.mean(level))
     if delay > 0.99 * TX_DELAY_MAX_NS * NS or tau > 0.99 * high:
         raise BenchError(f"transmitter {name} fit ran to the end of its range "
                          f"(delay {delay / NS:.3g} ns, time constant {tau / NS:.3g} ns)")
-    if rms(delay, tau) > TX_FIT_RMS * level:
+    if rms(delay, tau, kick) > TX_FIT_RMS * scale:
         raise BenchError(f"transmitter {name}: the envelope does not follow one delayed pole "
-                         f"({rms(delay, tau) / level * 100:.0f}% of the settled carrier)")
-    return delay, tau
+                         f"({rms(delay, tau, kick) / scale * 100:.0f}% of the carrier)")
+    return delay, tau, kick
 
 
 def bursts_of(time, din):
     """Rising and falling crossings of din (0 to 1) that pair into bursts."""
-    rises, falls = measure.crossings(time, din, 0.5)
-    bursts = [(rise, falls[falls > rise][0]) for rise in rises if np.any(falls > rise)]
+    bursts = measure.bursts_of(time, din, np.ones_like(din))[2]
     if not bursts:
         raise BenchError("din has no burst with both edges")
     return bursts
+
+
+def integrating_time(times, bursts):
+    """Time for which the amplitude loop has integrated up to each of
+    times: from TX_BLANK_NS after each rising din edge to its fall."""
+    total = np.zeros_like(times)
+    for rise, fall in bursts:
+        total += np.clip(np.minimum(times, fall) - rise - TX_BLANK_NS * NS, 0.0, None)
+    return total
 
 
 def settled_carrier(peak_time, peak, bursts):
@@ -278,31 +306,77 @@ def settled_carrier(peak_time, peak, bursts):
     return float(peak[inside].mean())
 
 
+def fit_loop(t_int, values):
+    """Settled carrier, first carrier and time constant of
+    settled + (first - settled) exp(-t_int / tau) that best follow the
+    carrier peaks against the loop's integrating time."""
+    def solve(tau):
+        basis = np.column_stack((np.ones_like(t_int), np.exp(-t_int / tau)))
+        weights = np.linalg.lstsq(basis, values, rcond=None)[0]
+        if weights[0] < 0:
+            # a carrier that falls through the whole record settles at no
+            # less than zero
+            change = float(basis[:, 1] @ values / (basis[:, 1] @ basis[:, 1]))
+            weights = np.array([0.0, change])
+        error = basis @ weights - values
+        return weights, float(np.sqrt(np.mean(error ** 2)))
+
+    low, high = (bound * NS for bound in TX_LOOP_NS)
+    tau = golden(lambda value: solve(value)[1], low, high)
+    (settled, change), misfit = solve(tau)
+    if misfit > TX_FIT_RMS * float(np.mean(values)):
+        raise BenchError(f"the carrier does not follow the loop's settling "
+                         f"({misfit / np.mean(values) * 100:.0f}% of the carrier)")
+    return settled, settled + change, tau
+
+
+def loop_level(t_int, settled, first, tau):
+    return settled + (first - settled) * np.exp(-t_int / tau)
+
+
 def transmitter_figures(table):
-    """Start, stop, time constants and settled carrier of the last burst,
-    fitted on the peak of |gp - gn| in each half cycle."""
+    """Carrier of the amplitude loop from its first burst on, and the
+    start and stop of every burst, fitted on the peak of |gp - gn| in
+    each half cycle."""
     time = table.column("time")
     vgd = table.column("vgd")
-    rise, fall = bursts_of(time, table.column("din") / table.column("vdd"))[-1]
-    if fall - rise < 2 * TX_SETTLE_NS * NS:
-        raise BenchError(f"the last burst lasts {(fall - rise) / NS:.3g} ns, too short to settle")
+    bursts = bursts_of(time, table.column("din") / table.column("vdd"))
+    if max(fall - rise for rise, fall in bursts) < 2 * TX_SETTLE_NS * NS:
+        raise BenchError("no burst is long enough to settle")
     peak_time, peak = measure.envelope_peaks(time, vgd)
-    level = settled_carrier(peak_time, peak, [(rise, fall)])
+
+    # carrier level: the settled part of every burst against the loop's
+    # integrating time
+    settled_carrier(peak_time, peak, bursts)
+    inside = np.zeros(peak_time.size, dtype=bool)
+    for rise, fall in bursts:
+        inside |= (peak_time >= rise + TX_SETTLE_NS * NS) & (peak_time <= fall)
+    settled, first, tau_loop = fit_loop(integrating_time(peak_time[inside], bursts), peak[inside])
+    figures = {"tx_vin_mv": settled / MV, "tx_vin0_mv": first / MV, "tx_tau_loop_ns": tau_loop / NS}
 
     # start and stop
-    # A start by the kick is a step within one half cycle, so its time
-    # constant can come out at the bottom of the range, near the model's
-    # own step.
-    figures = {"tx_vin_mv": level / MV}
-    for edge, rising, delay_name, tau_name in ((rise, True, "tx_start_ns", "tx_tau_rise_ns"),
-                                               (fall, False, "tx_stop_ns", "tx_tau_fall_ns")):
-        inside = ((peak_time >= edge + TX_WINDOW_NS[0] * NS)
-                  & (peak_time <= edge + TX_WINDOW_NS[1] * NS))
-        if np.count_nonzero(inside) < TX_FIT_PEAKS:
-            raise BenchError(f"too few carrier peaks around the din edge at {edge / NS:.3f} ns")
-        delay, tau = fit_edge(peak_time[inside], peak[inside], edge, level, rising)
+    # Each edge's pole runs toward the loop's level at that edge. A start
+    # by the kick is a step within one half cycle, so its time constant
+    # can come out at the bottom of the range, near the model's own step.
+    for index, rising, delay_name, tau_name in ((0, True, "tx_start_ns", "tx_tau_rise_ns"),
+                                                (1, False, "tx_stop_ns", "tx_tau_fall_ns")):
+        times, values, edges = [], [], []
+        for burst in bursts:
+            edge = burst[index]
+            near = ((peak_time >= edge + TX_WINDOW_NS[0] * NS)
+                    & (peak_time <= edge + TX_WINDOW_NS[1] * NS))
+            if np.count_nonzero(near) < TX_FIT_PEAKS:
+                raise BenchError(f"too few carrier peaks around the din edge at {edge / NS:.3f} ns")
+            times.append(peak_time[near])
+            values.append(peak[near])
+            edges.append(np.full(np.count_nonzero(near), edge))
+        times, values, edges = (np.concatenate(part) for part in (times, values, edges))
+        levels = loop_level(integrating_time(edges, bursts), settled, first, tau_loop)
+        delay, tau, kick = fit_edge(times, values, edges, levels, rising)
         figures[delay_name] = delay / NS
         figures[tau_name] = tau / NS
+        if rising:
+            figures["tx_kick"] = kick
     return figures
 
 
@@ -406,29 +480,29 @@ def run_model(folder, parameters, bits, bit_ns, stop_ns):
 
 
 def transmitter_part(work, held, parameters, stop_ns):
-    """Transmitter block run, the whole link on transistors and the model
-    with the transmitter in front, on the short pattern."""
-    figures = {}
-
-    # transmitter burst into the held channel
+    """Transmitter into the held channel on the short pattern: its
+    envelope for the model, and the delays from din to dout on
+    transistors; then the model with the transmitter in front."""
+    (work / "tx").mkdir(parents=True, exist_ok=True)
+    (work / "tx" / "envelope.inc").write_text("\n".join(envelope_lines(PATTERN)) + "\n")
     run_deck("tx.sp", work / "tx", held)
-    figures.update(transmitter_figures(measure.read_table(work / "tx" / "tx.dat")))
-
-    # transmitter and channel end to end, short pattern on din
-    (work / "link").mkdir(parents=True, exist_ok=True)
-    (work / "link" / "envelope.inc").write_text("\n".join(envelope_lines(PATTERN)) + "\n")
-    run_deck("link.sp", work / "link")
-    transistor_e2e = link_figures(work / "link" / "link.dat", len(PATTERN), BIT_NS)
-    table = measure.read_table(work / "link" / "carrier.dat")
+    table = measure.read_table(work / "tx" / "tx.dat")
+    figures = transmitter_figures(table)
+    transistor_e2e = link_figures(work / "tx" / "link.dat", len(PATTERN), BIT_NS)
     time = table.column("time")
     peak_time, peak = measure.envelope_peaks(time, table.column("vgd"))
-    e2e_vin = settled_carrier(peak_time, peak, bursts_of(time, table.column("env")))
+    e2e_vin = settled_carrier(peak_time, peak,
+                              bursts_of(time, table.column("din") / table.column("vdd")))
 
     transmitter = {
         "TX_MODEL": 1,
         "TX_VIN_MV": figures["tx_vin_mv"],
+        "TX_VIN0_MV": figures["tx_vin0_mv"],
+        "TX_TAU_LOOP_NS": figures["tx_tau_loop_ns"],
+        "TX_BLANK_NS": TX_BLANK_NS,
         "TX_START_NS": figures["tx_start_ns"],
         "TX_TAU_RISE_NS": figures["tx_tau_rise_ns"],
+        "TX_KICK": figures["tx_kick"],
         "TX_STOP_NS": figures["tx_stop_ns"],
         "TX_TAU_FALL_NS": figures["tx_tau_fall_ns"],
     }
@@ -449,8 +523,9 @@ def transmitter_part(work, held, parameters, stop_ns):
     return figures
 
 
-def main():
-    work = pathlib.Path(setting("DIR"))
+def receiver_parameters(work):
+    """Block runs of the receiver and the model's parameters from them:
+    figures, the held settings of the channel, and the parameters."""
     figures = {}
 
     # levels and trim on operating points
@@ -458,6 +533,7 @@ def main():
     figures.update(level_figures(levels))
     code = int(round(levels["code"]))
     held = [("code", code), ("half", 1), ("thr", THRESHOLD)]
+    figures["code_levels"] = code
 
     # detector step
     run_deck("detector.sp", work / "detector", held)
@@ -477,14 +553,6 @@ def main():
     figures.update(baseband_figures(measure.read_table(work / "baseband" / "baseband.dat"),
                                     levels["slicer_trip_mv"]))
 
-    # whole channel, short pattern
-    (work / "channel").mkdir(parents=True, exist_ok=True)
-    (work / "channel" / "envelope.inc").write_text("\n".join(envelope_lines(PATTERN)) + "\n")
-    channel = run_deck("channel.sp", work / "channel")
-    stop_ns = START_NS + (len(PATTERN) + 2) * BIT_NS
-    transistor = link_figures(work / "channel" / "channel.dat", len(PATTERN), BIT_NS)
-
-    # model
     parameters = {
         "VIN_MV": figures["vin_mv"],
         "DET_GAIN": figures["det_gain_per_mv"],
@@ -497,6 +565,22 @@ def main():
         "DELAY_RISE_NS": figures["slicer_delay_rise_ns"],
         "DELAY_FALL_NS": figures["slicer_delay_fall_ns"],
     }
+    return figures, held, parameters
+
+
+def receiver_bench(work):
+    """The model bench: the receiver's model against the channel on
+    transistors, and the model's own delays at 100 and 200 Mb/s."""
+    figures, held, parameters = receiver_parameters(work)
+
+    # whole channel, short pattern
+    (work / "channel").mkdir(parents=True, exist_ok=True)
+    (work / "channel" / "envelope.inc").write_text("\n".join(envelope_lines(PATTERN)) + "\n")
+    channel = run_deck("channel.sp", work / "channel")
+    stop_ns = START_NS + (len(PATTERN) + 2) * BIT_NS
+    transistor = link_figures(work / "channel" / "channel.dat", len(PATTERN), BIT_NS)
+
+    # model
     short = run_model(work / "model_short", parameters, PATTERN, BIT_NS, stop_ns)
     full = run_model(work / "model_100m", parameters, "".join(map(str, prbs7.prbs7(127))),
                      BIT_NS, START_NS + 130 * BIT_NS)
@@ -505,7 +589,6 @@ def main():
     reference = {"rise": transistor["tpd_rise_ns"], "fall": transistor["tpd_fall_ns"]}
     modelled = {"rise": short["tpd_rise_ns"], "fall": short["tpd_fall_ns"]}
     figures.update({
-        "code_levels": code,
         "code_channel": int(round(channel["code"])),
         "transistor_errors": transistor["errors"],
         "transistor_tpd_rise_ns": reference["rise"],
@@ -519,24 +602,30 @@ def main():
         "errors_100m": full["errors"],
         "errors_200m": fast["errors"],
     })
-    for name, value in figures.items():
-        print(f"{name} = {measure.format_value(value)}")
+    return figures
 
-    # A failed transmitter part leaves its figures out, so only the
-    # end-to-end row goes unmeasured and the receiver's rows still stand.
-    try:
-        end_to_end = transmitter_part(work, held, parameters, stop_ns)
-    except (BenchError, measure.InputError) as error:
-        print(f"model.py: transmitter part: {error}", file=sys.stderr)
-        return 0
-    for name, value in end_to_end.items():
+
+def end_to_end_bench(work):
+    """The model_e2e bench: the receiver's model with the transmitter's
+    in front, against the channel end to end on transistors."""
+    _, held, parameters = receiver_parameters(work)
+    stop_ns = START_NS + (len(PATTERN) + 2) * BIT_NS
+    return transmitter_part(work, held, parameters, stop_ns)
+
+
+def main(argv):
+    benches = {"receiver": receiver_bench, "e2e": end_to_end_bench}
+    if len(argv) != 1 or argv[0] not in benches:
+        raise BenchError(f"usage: model.py {{{' | '.join(benches)}}}")
+    figures = benches[argv[0]](pathlib.Path(setting("DIR")))
+    for name, value in figures.items():
         print(f"{name} = {measure.format_value(value)}")
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (BenchError, measure.InputError, KeyError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,7 +6,13 @@ olexa tx bench: transmitter into the coupler and the receiver, long burst then 1
 .include $ROOT/bench/olexa_rx_held.inc
 .include $ROOT/bench/stimulus.inc
 
-.option method=gear
+* Gear's truncation control damps the tank and lowers its frequency at
+* the default trtol of 7: at tt the carrier read 67 to 81 mV at 2.46 GHz,
+* against 82 to 114 mV at 2.65 GHz with the step held to 5 ps. trtol of
+* 0.25 reads within 1% of that (2.64 GHz, 82 to 113 mV) at 40% of its
+* time; the decks with the cosimulated sequencer run at 1, which reads
+* the carrier 5% and the frequency 1.4% low.
+.option method=gear trtol=0.25
 .param hold = 32
 .param thr  = 6
 

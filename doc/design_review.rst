@@ -559,10 +559,11 @@ The table gives what the runs showed against the plan.
        pair, which then oscillated against the quench. The bench
        carrier, whose primary is held to gnd_tx, stays within 0.3 V.
      - oxide limit
-     - A limiter under the pair, saturated near 2 mA, lets the current
-       lift pp and pn instead. The quench was doubled to 160 um, because
-       with the limiter the 80 um switch no longer held the pair at
-       ss_cold and the tank ran with din low.
+     - A limiter under the pair lets the current lift pp and pn
+       instead; first saturated near 2 mA (0.32 V at ss_cold), now near
+       1.2 mA (24 um). The quench was doubled to 160 um, because with the
+       limiter the 80 um switch no longer held the pair at ss_cold and
+       the tank ran with din low.
      - cmti_tx_oxide.
    * - T4
      - In a positive 100 kV/us step the barrier current pulls pp and pn
@@ -572,6 +573,42 @@ The table gives what the runs showed against the plan.
        only, and at the other four corners dout falls when the
        receiver's hold releases.
      - drops the output in a fast step
-     - Open. A restart kick while din is high and the detector reads no
-       carrier is the next step.
-     - cmti_tx_upsets (pending).
+     - A restart: two NMOS sensors with their gates on gnd_tx conduct
+       only while pp or pn lies a threshold below gnd_tx; their current
+       raises rs, which falls through a 2.5 uA sink about 10 ns after
+       the tank is back, and k1, now a NAND of dq and rsb, fires the
+       kick again. With it, the positive step with din high gave 0
+       crossings at tt, ss_cold, ff_cold and ff_cold_rhigh (`signoff sim
+       signoff/olexa.toml cmti_tx --corner C --at state=1 --at pol=1`,
+       one run each), where each gave 1 before.
+     - cmti_tx_upsets.
+   * - T5
+     - The tx bench ran at ngspice's default trtol of 7, where Gear's
+       truncation control damps the tank: at tt it read the carrier at
+       67 to 81 mV and 2.46 GHz against 82 to 114 mV and 2.65 GHz with
+       the step held to 5 ps. Every transmitter figure before this
+       entry, the thirteen amplitude attempts among them, was read so,
+       and the tank was sized for 2.4 GHz on that reading.
+     - figures wrong by a third
+     - The tx bench runs at trtol 0.25 (within 1% of the 5 ps run), the
+       model's transmitter run at 1 as the end-to-end run; the tank MIM
+       is 15.5 by 15.5 um (doc/notes/tx-integration-damping.md).
+     - tx rows.
+   * - T6
+     - At a converged step the quench acted 0.9 ns late at ss_cold: its
+       160 um gate came from an inverter of 8 and 4 um, and the switch
+       conducts only with its gate near the rail. Stop 1.80 ns, and the
+       end-to-end distortion there 2.03 ns at the 506 uA precharge.
+     - costs distortion
+     - The inverter is 24 and 12 um: stop 1.61 ns, distortion 1.63 ns.
+     - link_e2e_pwd (pending).
+   * - T7
+     - With the restart, the positive step with din high still dropped
+       dout at ss_hot: the carrier came back at 57 mV and the loop took
+       it to 14 mV by the hold's release, because the loop's balance at
+       ss_hot lay below what the receiver reads.
+     - drops the output in a fast step
+     - The replica offset is 72% larger (10 um): no crossing at ss_hot.
+       Freezing the loop through a restart and a stiffer centre divider
+       did not help (doc/notes/transmitter-amplitude.md).
+     - cmti_tx_upsets.

@@ -129,15 +129,53 @@ def test_slicer_that_never_switches_fails():
 # ======================================================================
 
 
-def transmitter_table(start_ns, tau_rise_ns, stop_ns, tau_fall_ns, level_mv=60.0, phase=0.3,
-                      bursts=((5.0, 25.0), (35.0, 65.0))):
-    grid = np.arange(0, 80 * NS, model.GRID_S)
+BURSTS = ((5.0, 75.0), (85.0, 95.0), (115.0, 135.0), (165.0, 175.0), (185.0, 215.0))
+
+
+def rise_time(delay, tau, kick, fraction):
+    """Time after the din edge at which a start reaches the fraction of
+    its level. Delay, time constant and kick trade off on half-cycle
+    peaks, so the start is judged on these times."""
+    if kick >= fraction:
+        return delay
+    return delay + tau * np.log((1 - kick) / (1 - fraction))
+
+
+def assert_start(figures, start, tau_rise, kick=0.0):
+    for fraction in (0.5, 0.9):
+        fitted = rise_time(figures["tx_start_ns"], figures["tx_tau_rise_ns"], figures["tx_kick"],
+                           fraction)
+        assert fitted == pytest.approx(rise_time(start, tau_rise, kick, fraction), abs=0.06)
+
+
+def transmitter_table(start_ns, tau_rise_ns, stop_ns, tau_fall_ns, level_mv=60.0, first_mv=None,
+                      tau_loop_ns=40.0, kick=0.0, phase=0.3, bursts=BURSTS):
+    """Carrier whose level settles from first_mv to level_mv over the
+    loop's integrating time, each burst a delayed pole toward it."""
+    first_mv = level_mv if first_mv is None else first_mv
+    grid = np.arange(0, 230 * NS, model.GRID_S)
     din = np.zeros_like(grid)
-    target = np.zeros_like(grid)
+    on = np.zeros_like(grid, dtype=bool)
     for rise, fall in bursts:
         din += step_envelope(grid, rise, fall)
-        target[(grid >= (rise + start_ns) * NS) & (grid < (fall + stop_ns) * NS)] = level_mv * 1e-3
-    envelope = model.one_pole(target, tau_rise_ns * NS, tau_fall_ns * NS)
+        on |= (grid >= (rise + start_ns) * NS) & (grid < (fall + stop_ns) * NS)
+    t_int = model.integrating_time(grid, [(rise * NS, fall * NS) for rise, fall in bursts])
+    level = model.loop_level(t_int, level_mv, first_mv, tau_loop_ns * NS) * 1e-3
+    target = np.where(on, level, 0.0)
+    if kick:
+        # the model's equations: at each start the envelope jumps to the
+        # kick's share of the level, then follows one pole
+        keep_rise = np.exp(-model.GRID_S / (tau_rise_ns * NS))
+        keep_fall = np.exp(-model.GRID_S / (tau_fall_ns * NS))
+        envelope = np.empty_like(target)
+        state = 0.0
+        for index, value in enumerate(target):
+            if index and on[index] and not on[index - 1]:
+                state = max(state, kick * value)
+            state = value + (state - value) * (keep_rise if value > state else keep_fall)
+            envelope[index] = state
+    else:
+        envelope = model.one_pole(target, tau_rise_ns * NS, tau_fall_ns * NS)
     return table({"time": grid, "v(din)": 1.8 * din, "v(vdd)": np.full_like(grid, 1.8),
                   "vgd": envelope * np.sin(2 * np.pi * model.CARRIER_HZ * grid + phase)})
 
@@ -147,10 +185,35 @@ def transmitter_table(start_ns, tau_rise_ns, stop_ns, tau_fall_ns, level_mv=60.0
 def test_transmitter_known_answer(start, tau_rise, stop, tau_fall):
     figures = model.transmitter_figures(transmitter_table(start, tau_rise, stop, tau_fall))
     assert figures["tx_vin_mv"] == pytest.approx(60.0, rel=0.01)
-    assert figures["tx_start_ns"] == pytest.approx(start, abs=0.03)
-    assert figures["tx_tau_rise_ns"] == pytest.approx(tau_rise, rel=0.05)
+    assert figures["tx_vin0_mv"] == pytest.approx(60.0, rel=0.01)
+    assert_start(figures, start, tau_rise)
     assert figures["tx_stop_ns"] == pytest.approx(stop, abs=0.03)
     assert figures["tx_tau_fall_ns"] == pytest.approx(tau_fall, rel=0.05)
+
+
+@pytest.mark.parametrize("first, settled, tau_loop", [(240.0, 60.0, 40.0), (30.0, 70.0, 15.0)])
+def test_transmitter_loop_settling_known_answer(first, settled, tau_loop):
+    # from above, as the precharge leaves it, and from below
+    figures = model.transmitter_figures(transmitter_table(0.4, 0.25, 0.6, 0.3, level_mv=settled,
+                                                          first_mv=first, tau_loop_ns=tau_loop))
+    assert figures["tx_vin0_mv"] == pytest.approx(first, rel=0.03)
+    assert figures["tx_vin_mv"] == pytest.approx(settled, rel=0.03)
+    assert figures["tx_tau_loop_ns"] == pytest.approx(tau_loop, rel=0.1)
+    assert_start(figures, 0.4, 0.25)
+    assert figures["tx_stop_ns"] == pytest.approx(0.6, abs=0.05)
+
+
+@pytest.mark.parametrize("kick, tau_rise", [(0.5, 1.0), (0.2, 0.6)])
+def test_transmitter_kick_known_answer(kick, tau_rise):
+    figures = model.transmitter_figures(transmitter_table(0.3, tau_rise, 0.6, 0.3, kick=kick))
+    assert_start(figures, 0.3, tau_rise, kick)
+
+
+def test_integrating_time_starts_after_the_blanking():
+    bursts = [(10 * NS, 30 * NS), (40 * NS, 42 * NS), (50 * NS, 60 * NS)]
+    times = np.array([12, 20, 35, 41, 55, 70]) * NS
+    expected = np.array([0, 6, 16, 16, 17, 22]) * NS
+    assert model.integrating_time(times, bursts) == pytest.approx(expected, abs=1e-15)
 
 
 def test_transmitter_without_carrier_fails():
@@ -165,7 +228,13 @@ def test_transmitter_carrier_that_outlasts_din_fails():
 
 def test_transmitter_without_burst_fails():
     with pytest.raises(model.BenchError):
-        model.transmitter_figures(transmitter_table(0.4, 0.25, 0.9, 0.45, bursts=((35.0, 90.0),)))
+        model.transmitter_figures(transmitter_table(0.4, 0.25, 0.9, 0.45, bursts=((35.0, 240.0),)))
+
+
+def test_transmitter_with_only_short_bursts_fails():
+    with pytest.raises(model.BenchError):
+        model.transmitter_figures(transmitter_table(0.4, 0.25, 0.9, 0.45,
+                                                    bursts=((5.0, 10.0), (20.0, 25.0))))
 
 
 def test_transmitter_record_garbled_or_short_of_a_column_fails(tmp_path):
@@ -240,10 +309,53 @@ def test_model_delays_add_the_transmitter_start_and_stop(tmp_path):
                   "DET_TAU_FALL_NS": 0.01, "BB_TAU_NS": 0.01, "OFFSET_MV": -1.0,
                   "STEP_MV": 2.0, "THRESHOLD_STEP_MV": 1.6667,
                   "DELAY_RISE_NS": 1.0, "DELAY_FALL_NS": 1.5,
-                  "TX_MODEL": 1, "TX_VIN_MV": 50.0, "TX_START_NS": 0.6, "TX_TAU_RISE_NS": 0.01,
+                  "TX_MODEL": 1, "TX_VIN_MV": 50.0, "TX_VIN0_MV": 50.0, "TX_START_NS": 0.6,
+                  "TX_TAU_RISE_NS": 0.01,
                   "TX_STOP_NS": 0.3, "TX_TAU_FALL_NS": 0.01}
     figures = model.run_model(tmp_path, parameters, model.PATTERN, model.BIT_NS,
                               model.START_NS + (len(model.PATTERN) + 2) * model.BIT_NS)
     assert figures["errors"] == 0
     assert figures["tpd_rise_ns"] == pytest.approx(1.6, abs=0.1)
     assert figures["tpd_fall_ns"] == pytest.approx(1.8, abs=0.1)
+
+
+def test_model_carrier_follows_the_loop_settling(tmp_path):
+    # A detector that falls in 1 ns reads a larger carrier as a longer
+    # falling delay: a carrier held at four times the level delays the
+    # fall by about ln(16) ns, one that settles within 2 ns of the loop's
+    # time does not.
+    parameters = {"VIN_MV": 50.0, "DET_GAIN": 0.016, "DET_TAU_RISE_NS": 0.01,
+                  "DET_TAU_FALL_NS": 1.0, "BB_TAU_NS": 0.01, "OFFSET_MV": -1.0,
+                  "STEP_MV": 2.0, "THRESHOLD_STEP_MV": 1.6667,
+                  "DELAY_RISE_NS": 1.0, "DELAY_FALL_NS": 1.0,
+                  "TX_MODEL": 1, "TX_VIN_MV": 50.0, "TX_START_NS": 0.3, "TX_TAU_RISE_NS": 0.01,
+                  "TX_STOP_NS": 0.3, "TX_TAU_FALL_NS": 0.01, "TX_BLANK_NS": 4.0}
+    stop_ns = model.START_NS + (len(model.PATTERN) + 2) * model.BIT_NS
+    fall = {}
+    for name, first, tau in (("settled", 50.0, 100.0), ("held", 200.0, 1e4), ("fast", 200.0, 2.0)):
+        figures = model.run_model(tmp_path / name, {**parameters, "TX_VIN0_MV": first,
+                                                    "TX_TAU_LOOP_NS": tau},
+                                  model.PATTERN, model.BIT_NS, stop_ns)
+        assert figures["errors"] == 0
+        fall[name] = figures["tpd_fall_ns"]
+    assert fall["held"] - fall["settled"] == pytest.approx(np.log(16), abs=0.5)
+    assert fall["fast"] == pytest.approx(fall["settled"], abs=0.1)
+
+
+def test_model_kick_shortens_the_rising_delay(tmp_path):
+    # A slow rise read at a quarter of the swing: a kick to half the level
+    # crosses at once, where a plain pole from zero needs about 0.3 ns.
+    parameters = {"VIN_MV": 50.0, "DET_GAIN": 0.016, "DET_TAU_RISE_NS": 0.01,
+                  "DET_TAU_FALL_NS": 0.01, "BB_TAU_NS": 0.01, "OFFSET_MV": -1.0,
+                  "STEP_MV": 2.0, "THRESHOLD_STEP_MV": 1.6667,
+                  "DELAY_RISE_NS": 1.0, "DELAY_FALL_NS": 1.0,
+                  "TX_MODEL": 1, "TX_VIN_MV": 50.0, "TX_VIN0_MV": 50.0, "TX_START_NS": 0.3,
+                  "TX_TAU_RISE_NS": 1.0, "TX_STOP_NS": 0.3, "TX_TAU_FALL_NS": 0.01}
+    stop_ns = model.START_NS + (len(model.PATTERN) + 2) * model.BIT_NS
+    rise = {}
+    for kick in (0.0, 0.5):
+        figures = model.run_model(tmp_path / f"kick{kick}", {**parameters, "TX_KICK": kick},
+                                  model.PATTERN, model.BIT_NS, stop_ns)
+        assert figures["errors"] == 0
+        rise[kick] = figures["tpd_rise_ns"]
+    assert rise[0.0] - rise[0.5] > 0.15

@@ -32,8 +32,12 @@ module olexa_model_tb;
     // place of VIN_MV times the envelope.
     parameter int  TX_MODEL          = 0;
     parameter real TX_VIN_MV         = 55.0;
+    parameter real TX_VIN0_MV        = 55.0;
+    parameter real TX_TAU_LOOP_NS    = 100.0;
+    parameter real TX_BLANK_NS       = 4.0;
     parameter real TX_START_NS       = 0.4;
     parameter real TX_TAU_RISE_NS    = 0.2;
+    parameter real TX_KICK           = 0.0;
     parameter real TX_STOP_NS        = 0.5;
     parameter real TX_TAU_FALL_NS    = 0.3;
 
@@ -88,8 +92,12 @@ module olexa_model_tb;
         if (TX_MODEL) begin : transmitter
             olexa_tx_model #(
                 .VIN_MV      (TX_VIN_MV),
+                .VIN0_MV     (TX_VIN0_MV),
+                .TAU_LOOP_NS (TX_TAU_LOOP_NS),
+                .BLANK_NS    (TX_BLANK_NS),
                 .START_NS    (TX_START_NS),
                 .TAU_RISE_NS (TX_TAU_RISE_NS),
+                .KICK        (TX_KICK),
                 .STOP_NS     (TX_STOP_NS),
                 .TAU_FALL_NS (TX_TAU_FALL_NS),
                 .STEP_NS     (STEP_NS)
