@@ -309,11 +309,12 @@ far and the row or run that covers it, or the work that will cover it.
      - blocks the transmitter's rows
      - Built in olexa_tx: a kick at each rising edge, an amplitude loop
        held between bursts, and a floor current. The start is within
-       0.63 ns at every corner (CI run of commit 02bf024). The amplitude
-       window is still missed, because the tank resistance is 400 Ohm and
-       the loop starts far from the current it needs (T2).
-     - tx_start (met); tx_vin_min, tx_vin_max and the end-to-end rows
-       (pending).
+       0.56 ns at every corner (CI run of commit 744abbc, at a converged
+       step, T5). The window's upper edge is still missed, because the
+       loop has not reached its balance within a 200 ns burst at tt and
+       the fast corners (T2).
+     - tx_start and tx_vin_min (met); tx_vin_max, link_e2e_pwd and
+       model_e2e_delay (pending).
    * - E4
      - A shorting switch between dp and dn is about 10 kOhm at ss_hot, so
        about half the detector offset reaches a path search.
@@ -547,11 +548,15 @@ The table gives what the runs showed against the plan.
      - The tank resistance is 400 Ohm with the coupled secondary, not 754
        Ohm, and at 45 mV a side the pair is barely nonlinear: the carrier
        moves 0.55 mV at the gates per uA, and the current for 55 mV spans
-       330 to 515 uA over the corners.
+       330 to 515 uA over the corners (read at trtol 7, T5).
      - blocks the carrier window
-     - Open. A precharge that tracks the needed current and a kick that
-       does not follow the supply are the next steps.
-     - tx_vin_min, tx_vin_max, link_e2e_tpd_fall, link_e2e_pwd (pending).
+     - Open. Read again at a converged step (T5), the loop still has not
+       reached its balance at the end of a 200 ns burst at tt and the fast
+       corners, and faster loops take the current below what sustains
+       the carrier at ss_hot. A lower precharge (465 uA) takes the first
+       burst after arming down. A detector with more gain near balance
+       and a precharge that tracks the need are the next steps.
+     - tx_vin_max, link_e2e_pwd, model_e2e_delay (pending).
    * - T3
      - With the transmitter on the primary, a negative 100 kV/us step
        swung gp and gn up to 1.45 V below vss for about 2 ns while ct
@@ -580,7 +585,9 @@ The table gives what the runs showed against the plan.
        kick again. With it, the positive step with din high gave 0
        crossings at tt, ss_cold, ff_cold and ff_cold_rhigh (`signoff sim
        signoff/olexa.toml cmti_tx --corner C --at state=1 --at pol=1`,
-       one run each), where each gave 1 before.
+       one run each), where each gave 1 before, and with T7 mended no
+       positive step upsets the output at any corner (CI run of commit
+       744abbc).
      - cmti_tx_upsets.
    * - T5
      - The tx bench ran at ngspice's default trtol of 7, where Gear's
@@ -608,7 +615,8 @@ The table gives what the runs showed against the plan.
        it to 14 mV by the hold's release, because the loop's balance at
        ss_hot lay below what the receiver reads.
      - drops the output in a fast step
-     - The replica offset is 72% larger (10 um): no crossing at ss_hot.
-       Freezing the loop through a restart and a stiffer centre divider
-       did not help (doc/notes/transmitter-amplitude.md).
+     - The replica offset is 72% larger (10 um): no crossing at ss_hot
+       (CI run of commit 744abbc). Freezing the loop through a restart
+       and a stiffer centre divider did not help
+       (doc/notes/transmitter-amplitude.md).
      - cmti_tx_upsets.

@@ -155,10 +155,33 @@ def cmti_plot(run, out):
     figure.savefig(out / "cmti_tt.png", dpi=90)
 
 
+def tx_plot(run, out):
+    table = read_table(run / "tx" / "tt" / "tx.dat")
+    time = table.scale * 1e9
+    din = column(table, "v(din)") / column(table, "v(vdd)")
+    vgd = column(table, "vgd") * 1e3
+    rises = time[1:][(din[1:] > 0.5) & (din[:-1] <= 0.5)]
+    falls = time[1:][(din[1:] < 0.5) & (din[:-1] >= 0.5)]
+    figure, axes = plt.subplots(2, 2, sharex="col", figsize=(9, 5))
+    for side, (edge, title) in enumerate(((rises[0], "start, first burst after arming"),
+                                          (falls[0], "quench, end of the 200 ns burst"))):
+        window = (time > edge - 2) & (time < edge + 4)
+        axes[0, side].plot(time[window] - edge, din[window], color="black")
+        axes[1, side].plot(time[window] - edge, vgd[window], color="tab:blue", lw=0.8)
+        axes[0, side].set_title(title)
+        axes[1, side].set_xlabel("time from din's 50% (ns)")
+    axes[0, 0].set_ylabel("din / vdd_tx")
+    axes[1, 0].set_ylabel("gp - gn (mV)")
+    figure.suptitle("Transmitter into the coupler and the receiver, tt\n"
+                    "(schematic of olexa_tx, extracted receiver core, sign-off run)")
+    figure.tight_layout()
+    figure.savefig(out / "tx_tt.png", dpi=90)
+
+
 def main():
     run = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/olexa/spec"
     out = ROOT / "doc"
-    for plot in (link_plot, trim_plot, loop_plot, startup_plot, model_plot, cmti_plot):
+    for plot in (link_plot, trim_plot, loop_plot, startup_plot, model_plot, cmti_plot, tx_plot):
         plot(run, out)
 
 

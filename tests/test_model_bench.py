@@ -290,31 +290,36 @@ def test_garbled_record_fails(tmp_path):
 # ======================================================================
 
 
-def test_model_delays_follow_the_slicer_delays(tmp_path):
-    # Fast poles and a threshold at a quarter of the swing leave the
-    # slicer's two delays, which differ, as the whole delay.
-    parameters = {"VIN_MV": 50.0, "DET_GAIN": 0.016, "DET_TAU_RISE_NS": 0.01,
-                  "DET_TAU_FALL_NS": 0.01, "BB_TAU_NS": 0.01, "OFFSET_MV": -1.0,
-                  "STEP_MV": 2.0, "THRESHOLD_STEP_MV": 1.6667,
-                  "DELAY_RISE_NS": 1.0, "DELAY_FALL_NS": 1.5}
-    figures = model.run_model(tmp_path, parameters, model.PATTERN, model.BIT_NS,
+# fast poles, a threshold at a quarter of the swing
+FAST_CHANNEL = {"VIN_MV": 50.0, "DET_GAIN": 0.016, "DET_TAU_RISE_NS": 0.01,
+                "DET_TAU_FALL_NS": 0.01, "BB_TAU_NS": 0.01, "OFFSET_MV": -1.0,
+                "STEP_MV": 2.0, "THRESHOLD_STEP_MV": 1.6667,
+                "DELAY_RISE_NS": 1.0, "DELAY_FALL_NS": 1.0}
+FAST_TRANSMITTER = {"TX_MODEL": 1, "TX_VIN_MV": 50.0, "TX_VIN0_MV": 50.0, "TX_START_NS": 0.3,
+                    "TX_TAU_RISE_NS": 0.01, "TX_STOP_NS": 0.3, "TX_TAU_FALL_NS": 0.01}
+
+
+def short_pattern(folder, *layers):
+    """Errors and delays of the model on the short pattern, with the
+    parameters of each layer over those before it."""
+    parameters = dict(FAST_CHANNEL)
+    for layer in layers:
+        parameters.update(layer)
+    figures = model.run_model(folder, parameters, model.PATTERN, model.BIT_NS,
                               model.START_NS + (len(model.PATTERN) + 2) * model.BIT_NS)
     assert figures["errors"] == 0
+    return figures
+
+
+def test_model_delays_follow_the_slicer_delays(tmp_path):
+    # The slicer's two delays, which differ, are the whole delay.
+    figures = short_pattern(tmp_path, {"DELAY_FALL_NS": 1.5})
     assert figures["tpd_rise_ns"] == pytest.approx(1.0, abs=0.1)
     assert figures["tpd_fall_ns"] == pytest.approx(1.5, abs=0.1)
 
 
 def test_model_delays_add_the_transmitter_start_and_stop(tmp_path):
-    parameters = {"VIN_MV": 50.0, "DET_GAIN": 0.016, "DET_TAU_RISE_NS": 0.01,
-                  "DET_TAU_FALL_NS": 0.01, "BB_TAU_NS": 0.01, "OFFSET_MV": -1.0,
-                  "STEP_MV": 2.0, "THRESHOLD_STEP_MV": 1.6667,
-                  "DELAY_RISE_NS": 1.0, "DELAY_FALL_NS": 1.5,
-                  "TX_MODEL": 1, "TX_VIN_MV": 50.0, "TX_VIN0_MV": 50.0, "TX_START_NS": 0.6,
-                  "TX_TAU_RISE_NS": 0.01,
-                  "TX_STOP_NS": 0.3, "TX_TAU_FALL_NS": 0.01}
-    figures = model.run_model(tmp_path, parameters, model.PATTERN, model.BIT_NS,
-                              model.START_NS + (len(model.PATTERN) + 2) * model.BIT_NS)
-    assert figures["errors"] == 0
+    figures = short_pattern(tmp_path, FAST_TRANSMITTER, {"DELAY_FALL_NS": 1.5, "TX_START_NS": 0.6})
     assert figures["tpd_rise_ns"] == pytest.approx(1.6, abs=0.1)
     assert figures["tpd_fall_ns"] == pytest.approx(1.8, abs=0.1)
 
@@ -324,20 +329,11 @@ def test_model_carrier_follows_the_loop_settling(tmp_path):
     # falling delay: a carrier held at four times the level delays the
     # fall by about ln(16) ns, one that settles within 2 ns of the loop's
     # time does not.
-    parameters = {"VIN_MV": 50.0, "DET_GAIN": 0.016, "DET_TAU_RISE_NS": 0.01,
-                  "DET_TAU_FALL_NS": 1.0, "BB_TAU_NS": 0.01, "OFFSET_MV": -1.0,
-                  "STEP_MV": 2.0, "THRESHOLD_STEP_MV": 1.6667,
-                  "DELAY_RISE_NS": 1.0, "DELAY_FALL_NS": 1.0,
-                  "TX_MODEL": 1, "TX_VIN_MV": 50.0, "TX_START_NS": 0.3, "TX_TAU_RISE_NS": 0.01,
-                  "TX_STOP_NS": 0.3, "TX_TAU_FALL_NS": 0.01, "TX_BLANK_NS": 4.0}
-    stop_ns = model.START_NS + (len(model.PATTERN) + 2) * model.BIT_NS
-    fall = {}
-    for name, first, tau in (("settled", 50.0, 100.0), ("held", 200.0, 1e4), ("fast", 200.0, 2.0)):
-        figures = model.run_model(tmp_path / name, {**parameters, "TX_VIN0_MV": first,
-                                                    "TX_TAU_LOOP_NS": tau},
-                                  model.PATTERN, model.BIT_NS, stop_ns)
-        assert figures["errors"] == 0
-        fall[name] = figures["tpd_fall_ns"]
+    fall = {name: short_pattern(tmp_path / name, FAST_TRANSMITTER,
+                                {"DET_TAU_FALL_NS": 1.0, "TX_BLANK_NS": 4.0, "TX_VIN0_MV": first,
+                                 "TX_TAU_LOOP_NS": tau})["tpd_fall_ns"]
+            for name, first, tau in (("settled", 50.0, 100.0), ("held", 200.0, 1e4),
+                                     ("fast", 200.0, 2.0))}
     assert fall["held"] - fall["settled"] == pytest.approx(np.log(16), abs=0.5)
     assert fall["fast"] == pytest.approx(fall["settled"], abs=0.1)
 
@@ -345,17 +341,7 @@ def test_model_carrier_follows_the_loop_settling(tmp_path):
 def test_model_kick_shortens_the_rising_delay(tmp_path):
     # A slow rise read at a quarter of the swing: a kick to half the level
     # crosses at once, where a plain pole from zero needs about 0.3 ns.
-    parameters = {"VIN_MV": 50.0, "DET_GAIN": 0.016, "DET_TAU_RISE_NS": 0.01,
-                  "DET_TAU_FALL_NS": 0.01, "BB_TAU_NS": 0.01, "OFFSET_MV": -1.0,
-                  "STEP_MV": 2.0, "THRESHOLD_STEP_MV": 1.6667,
-                  "DELAY_RISE_NS": 1.0, "DELAY_FALL_NS": 1.0,
-                  "TX_MODEL": 1, "TX_VIN_MV": 50.0, "TX_VIN0_MV": 50.0, "TX_START_NS": 0.3,
-                  "TX_TAU_RISE_NS": 1.0, "TX_STOP_NS": 0.3, "TX_TAU_FALL_NS": 0.01}
-    stop_ns = model.START_NS + (len(model.PATTERN) + 2) * model.BIT_NS
-    rise = {}
-    for kick in (0.0, 0.5):
-        figures = model.run_model(tmp_path / f"kick{kick}", {**parameters, "TX_KICK": kick},
-                                  model.PATTERN, model.BIT_NS, stop_ns)
-        assert figures["errors"] == 0
-        rise[kick] = figures["tpd_rise_ns"]
+    rise = {kick: short_pattern(tmp_path / f"kick{kick}", FAST_TRANSMITTER,
+                                {"TX_TAU_RISE_NS": 1.0, "TX_KICK": kick})["tpd_rise_ns"]
+            for kick in (0.0, 0.5)}
     assert rise[0.0] - rise[0.5] > 0.15

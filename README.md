@@ -16,9 +16,9 @@ A ground step between the transmitter and the receiver drives the barrier's C dV
 
 ## 1. Results
 
-The table lists every row of the specification and the project's own rows, from the CI run of 2026-12-21 (`.ci/run` on a fresh clone of commit ee67bf4, `signoff run` on both configurations; the run of commit 02bf024 gave all 519 figures to the last digit). The receiver's 439 figures equal those of the run on commit f10135c to the last digit, and the transmitter's rows are new. Every transistor figure comes from the extracted core (`olexa_core`, drawn) with the other blocks as schematics with estimated wire loads and junction areas, the clamp and event block `olexa_cmr` among them, and the transmitter `olexa_tx` is a schematic; the model rows come from the real-number model with the parameters of that corner's block runs, and the flow rows from the sequencer's routed layout. The worst value over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_cold_rhigh) is given, and over 20 fixed-seed mismatch samples where the row asks for them. The specification's link rows run one PRBS7 period; the project's link rows at threshold codes 4 and 8 and at the offset extremes run a 29-bit pattern that keeps PRBS7's longest runs with an isolated bit after each, and gave every delay and distortion within 3 ps of PRBS7 (doc/notes/ci-cpu-budget.md). Sign-off's own table marks these rows "on the schematic" because the other blocks stay schematics; each run's `cells.spice` holds the core's extraction.
+The table lists every row of the specification and the project's own rows, from the CI run of 2026-12-21 (`.ci/run` on a fresh clone of commit 744abbc, `signoff run` on both configurations). Every receiver figure of that run (the link, link_short, cmti, trim, drift, loop, dacref and startup benches and the model bench, compared figure by figure) equals the run of commit ee67bf4, and the transmitter's rows come from the redesigned transmitter. Every transistor figure comes from the extracted core (`olexa_core`, drawn) with the other blocks as schematics with estimated wire loads and junction areas, the clamp and event block `olexa_cmr` among them, and the transmitter `olexa_tx` is a schematic; the model rows come from the real-number model with the parameters of that corner's block runs, and the flow rows from the sequencer's routed layout. The worst value over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_cold_rhigh) is given, and over 20 fixed-seed mismatch samples where the row asks for them. The specification's link rows run one PRBS7 period; the project's link rows at threshold codes 4 and 8 and at the offset extremes run a 29-bit pattern that keeps PRBS7's longest runs with an isolated bit after each, and gave every delay and distortion within 3 ps of PRBS7 (doc/notes/ci-cpu-budget.md). Sign-off's own table marks these rows "on the schematic" because the other blocks stay schematics; each run's `cells.spice` holds the core's extraction.
 
-CI took 31 min 17 s of wall time and 181.6 CPU-minutes (user and system of the whole run, children included) on 8 cores, read by `/usr/bin/time` on `bash .ci/run` in a fresh clone of commit ee67bf4 with nothing else running. The run of commit 02bf024, the same simulations with every one of the 519 figures equal, took 36 min 19 s and 215.7 CPU-minutes, so the spread between two quiet runs is about 17%, and the plan's budget of 200 CPU-minutes (a 2-core machine within the 120 minutes that CI allows) is met by one run and missed by the other. The transmitter's runs took about 90 CPU-minutes of the 02bf024 run against the 40 set aside for them: link_e2e 46.1 (a run takes 9.2 CPU-minutes against 3.3 for the link bench, with 30% more time points and twice the work per point), cmti_tx 22.2, the tx bench 5.9, and the model bench's transmitter part 8.8 plus 6.6 in its planted fault, which reruns the model bench at every corner. The run before the transmitter (commit f10135c) took 122.9 CPU-minutes and 21 min 9 s. The budget by group, each group's measured figure and the levers taken and left are in doc/notes/ci-cpu-budget.md.
+CI took 23 min 4 s of wall time and 144.4 CPU-minutes (user and system of the whole run, children included) on 8 cores, read by `/usr/bin/time` on `bash .ci/run` in a fresh clone of commit 744abbc with nothing else running but three simulations of 3 to 6 minutes each within its first 8 minutes. The plan's budget is 200 CPU-minutes, so that a 2-core machine finishes within the 120 minutes that CI allows. The receiver's groups, whose simulations are unchanged, read 25 to 45% below the run of commit 02bf024 (the specification's link rows 24.3 against 32.7 CPU-minutes), so this machine ran faster than in the runs before; scaled by those groups the run would read about 195 CPU-minutes then. The transmitter's runs took 59.7 CPU-minutes against the 40 set aside for them: link_e2e 23.2, cmti_tx 12.7, the tx bench 12.1 (it now runs at a converged time step) and the model_e2e bench 11.7, which is a bench of its own so that the model's planted fault does not rerun it (the faults took 5.2). The budget by group, each group's measured figure and the levers taken and left are in doc/notes/ci-cpu-budget.md.
 
 The table below gives each row's worst figure and its status. The transmitter's rows follow the receiver's; the ground-step rows with the transmitter are over its 20 cases at 100 kV/us.
 
@@ -58,17 +58,17 @@ The table below gives each row's worst figure and its status. The transmitter's 
 | cmti_oxide | gp, gn, ct beyond the rails in the step (V) | 0.299 (ss_cold) | 0.3 | met, extracted core |
 | cmti_window | window left after the hold's last release (ns) | 20.7 (ss_hot) | ≥ 10 | met, extracted core |
 | cmti_200 | output crossings at 200 kV/us, tt (stretch) | 0 | 0 | met, extracted core |
-| tx_start | transmitter start, din to half the settled carrier (ns) | 0.63 (ss_hot) | 1.5 | met, schematic of olexa_tx |
-| tx_vin_min | smallest settled carrier at the gates (mV) | 34.0 (ss_hot) | ≥ 40 | pending: amplitude loop starts far from its need |
-| tx_vin_max | largest settled carrier at the gates (mV) | 91.7 (ff_cold_rhigh) | 70 | pending: amplitude loop starts far from its need |
-| tx_idd | transmitter current, 100 Mb/s, half ones (mA) | 0.75 (ss_hot) | 1.5 | met, schematic of olexa_tx |
+| tx_start | transmitter start, din to half the settled carrier (ns) | 0.56 (ss_cold) | 1.5 | met, schematic of olexa_tx |
+| tx_vin_min | smallest settled carrier at the gates (mV) | 54.6 (ss_hot) | ≥ 40 | met, schematic of olexa_tx |
+| tx_vin_max | largest settled carrier at the gates (mV) | 117.3 (ff_cold_rhigh) | 70 | pending: amplitude loop not settled within the burst |
+| tx_idd | transmitter current, 100 Mb/s, half ones (mA) | 0.66 (ss_hot) | 1.5 | met, schematic of olexa_tx |
 | link_e2e_errors | bit errors, din to dout, PRBS7 | 0 | 0 | met, schematic of olexa_tx and extracted core |
-| link_e2e_tpd_rise | rising delay, din to dout (ns) | 3.02 (ss_hot) | 5 | met, schematic of olexa_tx and extracted core |
-| link_e2e_tpd_fall | falling delay, din to dout (ns) | 5.05 (ss_hot) | 5 | pending: carrier above the tested range |
-| link_e2e_pwd | distortion, din to dout (ns) | 2.24 (ff_cold_rhigh) | 1.5 | pending: carrier above the tested range |
-| cmti_tx_upsets | output crossings, transmitter in place, 100 kV/us | 2 (5 of 20 cases) | 0 | pending: F2, and the carrier stops in a positive step |
-| cmti_tx_oxide | gp, gn, ct beyond the rails, transmitter in place (V) | 0.319 (ss_cold) | 0.3 | pending: 19 mV over at ss_cold |
-| model_e2e_delay | model against transistors end to end, worse delay (%) | 16.4 (ss_cold); no figure at ss_hot and ff_cold | 15 | pending: the transmitter's carrier in the link differs from its block run |
+| link_e2e_tpd_rise | rising delay, din to dout (ns) | 3.03 (ss_hot) | 5 | met, schematic of olexa_tx and extracted core |
+| link_e2e_tpd_fall | falling delay, din to dout (ns) | 4.40 (ss_cold) | 5 | met, schematic of olexa_tx and extracted core |
+| link_e2e_pwd | distortion, din to dout (ns) | 1.94 (ff_cold_rhigh) | 1.5 | pending: carrier above the tested range |
+| cmti_tx_upsets | output crossings, transmitter in place, 100 kV/us | 2 (1 of 20 cases) | 0 | pending: F2 at ss_cold |
+| cmti_tx_oxide | gp, gn, ct beyond the rails, transmitter in place (V) | 0.252 (ss_cold) | 0.3 | met, schematic of olexa_tx and extracted core |
+| model_e2e_delay | model against transistors end to end, worse delay (%) | 21.0 (ff_cold_rhigh) | 15 | pending: carrier above the tested range at the fast corners |
 
 The channel's configuration ended SIGNOFF OPEN and the core's own configuration SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, the loop row met on Magic's extraction, the planted layout fault caught). All three planted faults of the channel were caught: the DAC reference compensation slip fails its phase margin row, the slicer tail mirror slip fails the model's distortion row, and ready on the load edge fails the sequencer's bench. The open items, with their reasons, best figures and recorded attempts, are in `signoff/pending`: the two trim drift rows, the distortion at threshold code 4 at ff_cold_rhigh, the ground steps that still upset the output (12 of the 20 cases at 0.1 kV/us, one of them at tt, and a negative 100 kV/us step with the output high at ss_cold, where the output drops for 42 ns once the hold releases 125 ns after the step, before the centre tap has recovered), and the drawing of `olexa_cmr`. The datasheet is `doc/datasheet.md`, the review record `doc/design_review.rst`, and each design failure met so far has a note in `doc/notes/`.
 

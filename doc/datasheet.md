@@ -180,11 +180,11 @@ The SystemVerilog model (`model/`, one block a file) follows the signal path at 
 | baseband (`olexa_baseband_model`) | one pole on the detector swing, the stage gain divided out | BB_TAU_NS |
 | slicer (`olexa_slicer_model`) | trip level OFFSET + STEP · (code - 32 + half/2) + THRESHOLD_STEP · tcode; output after DELAY_RISE or DELAY_FALL | OFFSET_MV, STEP_MV, THRESHOLD_STEP_MV, DELAY_RISE_NS, DELAY_FALL_NS |
 | channel (`olexa_rx_model`) | dout = cmp · ready; dp_shift_mv stands for a test current into dp | none |
-| transmitter (`olexa_tx_model`) | carrier at the gates steps to VIN after START from a rising din and to zero after STOP from a falling one, through one pole, TAU_RISE while rising and TAU_FALL while falling | TX_VIN_MV, TX_START_NS, TX_TAU_RISE_NS, TX_STOP_NS, TX_TAU_FALL_NS |
+| transmitter (`olexa_tx_model`) | the loop's level is VIN + (VIN0 - VIN) exp(-t_int / TAU_LOOP), where t_int is the time the loop has integrated (from BLANK after each rising din edge to its fall); after START from a rising din the carrier jumps to KICK times the level and follows one pole to it (TAU_RISE), and after STOP from a falling one it falls to zero through TAU_FALL | TX_VIN_MV, TX_VIN0_MV, TX_TAU_LOOP_NS, TX_BLANK_NS, TX_START_NS, TX_TAU_RISE_NS, TX_KICK, TX_STOP_NS, TX_TAU_FALL_NS |
 
 The detector's pole carries the coupler's envelope response too, because the block run drives the detector through the coupler. The model bench (`bench/model.py`) takes every parameter from block runs at the corner it is given, through sign-off's header and netlist, on the extracted core. A run on operating points finds the trim code as the sequencer does and reads the trip level, the trim step (codes 24 to 40) and the threshold step (code 6). A carrier step of 25 ns into the channel held at that code gives the detector's gain and its two time constants, fitted to dp - dn after a mean over one carrier period. The baseband and the slicer with its buffer, driven with the recorded dp and dn, give the baseband pole and the slicer's delay from the crossing of its own trip level to dout at half supply. A 16-bit pattern (runs of seven, three, two and one of either level) through the whole channel with its cosimulated sequencer gives the reference delays, and the model with the sequencer's RTL then runs the same bits, one PRBS7 period at 100 Mb/s and one at 200 Mb/s.
 
-The transmitter's parameters come from a block run of the transmitter into the coupler and the held channel: a 100 ns burst settles its amplitude loop, and a 30 ns burst after it is fitted. The envelope is the peak of |gp - gn| in each half cycle, and a delayed pole is fitted from 0.5 ns before to 3 ns after each din edge. The same 16-bit pattern on din through transmitter, coupler and receiver gives the end-to-end reference delays, and the model runs it with the transmitter model in front of the receiver's. The row model_e2e_delay holds the worse of the two delays within 15%. It is met at tt (14.5%) and ff_cold_rhigh (3.6%) and missed at ss_cold (16.4%), and the transmitter's block fit gives no figure at ss_hot and ff_cold (CI run of 2026-12-21 on commit 02bf024). In the end-to-end run the transmitter's carrier is two to three times the block run's, because its loop is still settling from the precharge (section 15), and the receiver's falling delay follows the carrier.
+The transmitter's parameters come from the model_e2e bench, a bench of its own so that the planted fault on the model's rows does not rerun it. It repeats the receiver's block runs for the model's parameters, then runs the transmitter into the coupler and the held channel: enabled at 20 ns, armed at 1230 ns by the same 16-bit pattern on din as the end-to-end runs, at ngspice's trtol of 1 as they are. The envelope is the peak of |gp - gn| in each half cycle. The loop's level is fitted by least squares on the part of every burst from 3 ns after din rises, against the loop's integrating time, and the start (with the kick's share, on a grid of tenths) and the stop on the peaks from 0.5 ns before to 6 ns after each edge, all edges at once. The same run gives the transistors' delays from din to dout, read from 1200 ns, and the model runs the pattern with the transmitter model in front of the receiver's. The row model_e2e_delay holds the worse of the two delays within 15%: 9.5% at tt, 5.4% at ss_hot, 6.9% at ss_cold, 16.3% at ff_cold and 21.0% at ff_cold_rhigh (model and schematic of olexa_tx with the extracted core, CI run of 2026-12-21 on commit 744abbc). At ff_cold and ff_cold_rhigh the carrier is more than twice the 49 mV step on which the receiver's detector is fitted, and the model's falling delay runs long there (doc/notes/transmitter-amplitude.md).
 
 The parameters that the CI run of 2026-12-21 (commit ad9f04d) took at each corner are given below. The slicer's delays include the output buffer's 0.3 ns data delay.
 
@@ -280,9 +280,9 @@ The sweep curves are drawn by `doc/sweep_plots.py` from `doc/sweep/temperature.c
 
 ## 15. Transmitter
 
-`olexa_tx` drives the coupler's primary (pp, pn) as the inductor of an LC oscillator and keys the carrier with din. An NMOS cross-coupled pair is fed from above by two pairs of PMOS current sources: a fixed floor of 145 uA a side, and a loop share set by vctl. A 0.34 pF MIM capacitor across the tank sets 2.35 to 2.56 GHz with the primary's 5 nH and the devices. While din is low a switch of 160 um across the tank holds pp and pn together and the current keeps flowing, so the tank's common mode moves only by what the oscillation itself shifts, and the barrier capacitance carries almost no common-mode charge into the receiver at a data edge. At each rising edge the switch opens and two MIM capacitors of 47 fF take opposite 50 ps edges into pp and pn, which starts the oscillation within a cycle. ngspice has no device noise, and silicon starts from noise at an unknown time, so this kick is what makes the start a design figure. A limiter of 40 um under the pair, in triode in normal use, caps its current near 2 mA, so that a negative ground step lifts pp and pn instead of driving the pair into oscillation against the quench.
+`olexa_tx` drives the coupler's primary (pp, pn) as the inductor of an LC oscillator and keys the carrier with din. An NMOS cross-coupled pair is fed from above by two pairs of PMOS current sources: a fixed floor of 145 uA a side, and a loop share set by vctl. A 0.48 pF MIM capacitor (15.5 by 15.5 um) across the tank sets 2.30 to 2.52 GHz with the primary's 5 nH and the devices. While din is low a switch of 160 um across the tank holds pp and pn together and the current keeps flowing, so the tank's common mode moves only by what the oscillation itself shifts, and the barrier capacitance carries almost no common-mode charge into the receiver at a data edge. The switch's gate comes from an inverter of 24 and 12 um on din, so that it reaches the rail within the first carrier cycle at ss, -40 C. At each rising edge the switch opens and two MIM capacitors of 47 fF take opposite 50 ps edges into pp and pn, which starts the oscillation within a cycle. ngspice has no device noise, and silicon starts from noise at an unknown time, so this kick is what makes the start a design figure. A limiter of 24 um under the pair, in triode in normal use, caps its current near 1.2 mA, so that a negative ground step lifts pp and pn instead of driving the pair into oscillation against the quench. A positive ground step draws the barrier's current out of pp and pn and pulls them about 1 V below gnd_tx, which cuts the pair off and empties the tank; two small NMOS sensors with their gates on gnd_tx see it, and about 10 ns after the tank is back the kick fires again, as at a din edge (doc/notes/transmitter-amplitude.md).
 
-The amplitude loop compares a detector pair, AC-coupled to the tank through 1 pF, with a replica pair whose gates sit above and below the same centre by 10 uA through a poly resistor. Both pairs share one tail in weak inversion, so the split of its current balances near a tank amplitude of 1.4 times that offset at any temperature. Their difference drives vctl through 40 kOhm into 0.5 pF (a proportional and an integral path) from 4 ns after din rises until it falls, and vctl holds between bursts. From enable until the first rising edge of din, vctl is set from a replica of the loop share. The oscillator runs from vdd_tx at 1.62 V and -40 C because nothing is stacked under the pair but the limiter. A complementary pair, as first planned, leaves 30 mV for its tail there (doc/notes/transmitter-amplitude.md).
+The amplitude loop compares a detector pair, AC-coupled to the tank through 1 pF, with a replica pair whose gates sit above and below the same centre by 10 uA through a poly resistor. Both pairs share one tail in weak inversion, so the split of its current balances near a tank amplitude of 1.4 times that offset. Their difference drives vctl through 40 kOhm into 0.5 pF (a proportional and an integral path) from 4 ns after din rises until it falls, and vctl holds between bursts. From enable until the first rising edge of din, vctl is set from a replica of the loop share, for 465 uA in all. The oscillator runs from vdd_tx at 1.62 V and -40 C because nothing is stacked under the pair but the limiter. A complementary pair, as first planned, leaves 30 mV for its tail there (doc/notes/transmitter-amplitude.md).
 
 The pins are in the table below.
 
@@ -294,43 +294,46 @@ The pins are in the table below.
 | pp, pn | out | coupler primary |
 | vdd_tx, gnd_tx | supply | 1.62 to 1.98 V, the transmitter die's own |
 
-The transmitter and the receiver are separate dies, so their corners need not agree. The transmitter's carrier window at the receiver gates (40 to 70 mV at its own corners) is meant to fall inside the receiver's tested range (35 to 70 mV, section 5), which covers every crossed pair. As built the window is missed, as the table shows. din must stay low from enable until the receiver's ready has risen, because the receiver trims with the transmitter silent. The transmitter must be enabled at least 300 ns before its first burst, so that its bias and vctl settle. Its common mode falls from vdd_tx to about 0.65 V once at enable.
+The transmitter and the receiver are separate dies, so their corners need not agree. The transmitter's carrier window at the receiver gates (40 to 70 mV at its own corners) is meant to fall inside the receiver's tested range (35 to 70 mV, section 5), which covers every crossed pair. As built the window's upper edge is missed at every corner, as the table shows. din must stay low from enable until the receiver's ready has risen, because the receiver trims with the transmitter silent. The transmitter must be enabled at least 300 ns before its first burst, so that its bias and vctl settle. Its common mode falls from vdd_tx to about 0.7 V once at enable.
 
-The table gives the transmitter's figures from the tx bench (a 200 ns burst, then 1010 at 100 Mb/s into the coupler loaded by the receiver with its code held at midscale). The source is the schematic of olexa_tx with the extracted receiver core, in the CI run of 2026-12-21 on commit 02bf024. Start is din 50% to the gate envelope's 50% of its settled level, and stop is din 50% to the envelope below 10%. The carrier is the smallest and largest peak of gp - gn from 3 ns after din rises to its fall, over the bursts that end after 450 ns.
+The table gives the transmitter's figures from the tx bench (a 200 ns burst from 300 ns, then 1010 at 100 Mb/s, into the coupler loaded by the receiver with its code held at midscale), run at ngspice's trtol of 0.25, within 1% of a run with the step held to 5 ps (doc/notes/tx-integration-damping.md). The source is the schematic of olexa_tx with the extracted receiver core, in the CI run of 2026-12-21 on commit 744abbc. Start is din 50% to the gate envelope's 50% of its settled level, and stop is din 50% to the envelope below 10%. The carrier is the smallest and largest peak of gp - gn from 3 ns after din rises to its fall, over the bursts that end after 450 ns.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh | limit |
 |---|---|---|---|---|---|---|
-| start (ns) | 0.45 | 0.63 | 0.60 | 0.30 | 0.30 | 1.5 |
-| stop (ns) | 0.69 | 1.05 | 1.54 | 0.61 | 0.67 | |
-| carrier at the gates, min (mV) | 65.4 | 34.0 | 47.9 | 75.8 | 79.2 | 40 |
-| carrier at the gates, max (mV) | 80.0 | 58.1 | 65.7 | 89.4 | 91.7 | 70 |
-| frequency (GHz) | 2.46 | 2.36 | 2.35 | 2.56 | 2.39 | |
-| supply current, 100 Mb/s, half ones (mA) | 0.66 | 0.75 | 0.57 | 0.58 | 0.65 | 1.5 |
+| start (ns) | 0.42 | 0.53 | 0.56 | 0.29 | 0.28 | 1.5 |
+| stop (ns) | 0.87 | 0.80 | 1.61 | 0.61 | 0.88 | |
+| carrier at the gates, min (mV) | 70.6 | 54.6 | 65.5 | 80.9 | 91.6 | 40 |
+| carrier at the gates, max (mV) | 101.9 | 74.6 | 89.6 | 110.8 | 117.3 | 70 |
+| frequency (GHz) | 2.41 | 2.30 | 2.30 | 2.52 | 2.33 | |
+| supply current, 100 Mb/s, half ones (mA) | 0.59 | 0.66 | 0.54 | 0.54 | 0.62 | 1.5 |
 
-The carrier window is open at four corners. With mismatch it spreads further: five samples of a fixed-seed draw at tt (`--seed 7`, outside CI) give 35.5 to 85.1 mV. The current that gives 55 mV spans 320 to more than 550 uA over the corners (runs of the tx bench with ideal current sources in place of the PMOS sources, outside CI, doc/notes/transmitter-amplitude.md), and the loop starts from a fixed replica current of 640 uA, so it is still settling at the end of the 200 ns burst at the fast corners and undershoots at ss_hot. Faster loops killed the oscillation at the corners where the precharge is far above the need. The quench takes up to 1.54 ns, at ss_cold, where its switch has the least gate drive. In a positive ground step of 100 kV/us the barrier current pulls pp and pn below gnd_tx, the pair cuts off and the oscillation stops. It restarts only from what is left in the tank (from noise in silicon). In the CI run it restarted within the 175 ns window only at ss_hot, and at the other four corners dout falls when the receiver's hold releases.
+![Transmitter start and quench at tt](tx_tt.png)
+
+The carrier runs above the window at every corner. At tt and the fast corners the amplitude loop is still settling at the end of the 200 ns burst: it starts from its precharge of 465 uA, its gain near balance is small, and faster loops took the current below what sustains the carrier at ss_hot (twenty recorded attempts, doc/notes/transmitter-amplitude.md). The replica offset is set high enough that after a restart the carrier holds at ss_hot, which lifts the whole window. With mismatch the carrier spreads further: the same five samples of a fixed-seed draw at tt (`signoff sim signoff/olexa.toml tx --corner tt --samples 5 --seed 7`, outside CI, on commit 744abbc) give 63.8 to 115.8 mV, against 70.6 to 101.9 mV without mismatch. The stop is slowest at ss_cold, where the quench switch has the least gate drive, and after the quench the secondary rings for about 1 ns at about 6.5 GHz and 10 to 20 mV, which sets the stop at tt and ff_cold_rhigh.
 
 ## 16. Channel end to end
 
-`spice/olexa_link.spice` joins the transmitter, the coupler and the receiver. The link_e2e bench holds din low through the trim and then sends one PRBS7 period at 100 Mb/s on din from 1230 ns, 40 ns after ready. Delays run from din's 50% point to dout's. The figures come from the transmitter's schematic with the extracted receiver core, in the CI run of 2026-12-21 on commit 02bf024.
+`spice/olexa_link.spice` joins the transmitter, the coupler and the receiver. The link_e2e bench holds din low through the trim and then sends one PRBS7 period at 100 Mb/s on din from 1230 ns, 40 ns after ready. Delays run from din's 50% point to dout's. The figures come from the transmitter's schematic with the extracted receiver core, in the CI run of 2026-12-21 on commit 744abbc, at the trtol of 1 that the cosimulated sequencer sets, which reads the carrier about 5% low.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh | limit |
 |---|---|---|---|---|---|---|
 | bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| rising delay, worst (ns) | 1.96 | 3.02 | 2.72 | 1.35 | 1.43 | 5 |
-| falling delay, worst (ns) | 3.91 | 5.05 | 4.70 | 3.05 | 3.61 | 5 |
-| pulse-width distortion, worst (ns) | 2.06 | 2.13 | 2.01 | 1.77 | 2.24 | 1.5 |
-| transmitter current (mA) | 0.53 | 0.61 | 0.49 | 0.50 | 0.52 | |
+| rising delay, worst (ns) | 1.93 | 3.03 | 2.69 | 1.35 | 1.39 | 5 |
+| falling delay, worst (ns) | 3.44 | 4.20 | 4.40 | 2.69 | 3.30 | 5 |
+| pulse-width distortion, worst (ns) | 1.55 | 1.20 | 1.74 | 1.42 | 1.94 | 1.5 |
+| first burst after arming, largest peak at the gates (mV) | 147 | 97 | 140 | 181 | 150 | |
+| transmitter current (mA) | 0.59 | 0.67 | 0.51 | 0.53 | 0.61 | |
 
-Every bit is received, but the falling delay and the distortion miss their rows. The carrier that the transmitter sets runs above the receiver's tested range, 229 to 323 mV at the gates in the first burst after the loop is armed (the bench's vin_peak_mv in the same CI run) and above 70 mV for much of the pattern while the loop settles, and the receiver's falling delay grows with the carrier (section 14).
+Every bit is received and both delays hold, but the distortion misses its row at tt, ss_cold and ff_cold_rhigh. The carrier that the transmitter sets runs above the receiver's tested range, most of all in the first bursts after the loop is armed, and the receiver's falling delay grows with the carrier (section 14).
 
-The cmti_tx bench applies the ground step of section 9 with the transmitter in place of the bench carrier, gnd_tx under the whole transmitter, at 100 kV/us. The table gives the output crossings and the largest excursion of gp, gn or ct beyond the rails over the four cases (din low and high, either sign) at each corner, from the same CI run.
+The cmti_tx bench applies the ground step of section 9 with the transmitter in place of the bench carrier, gnd_tx under the whole transmitter, at 100 kV/us. din rises 20 ns before the step in the cases with din high, so the step meets the first burst after arming. The table gives the output crossings and the largest excursion of gp, gn or ct beyond the rails over the four cases (din low and high, either sign) at each corner, from the same CI run.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_cold_rhigh | limit |
 |---|---|---|---|---|---|---|
-| cases with an output crossing | 1 of 4 | 0 of 4 | 2 of 4 | 1 of 4 | 1 of 4 | 0 |
-| gates beyond the rails (V) | 0.21 | 0.25 | 0.32 | 0.20 | 0.18 | 0.3 |
+| cases with an output crossing | 0 of 4 | 0 of 4 | 1 of 4 | 0 of 4 | 0 of 4 | 0 |
+| gates beyond the rails (V) | 0.138 | 0.186 | 0.252 | 0.066 | 0.066 | 0.3 |
 
-Every upset but one is the positive step with din high, where the carrier stops (section 15) and dout falls when the receiver's hold releases. The other is the negative step with the output high at ss_cold, which upsets the bench-carrier case too (section 9).
+The one upset is the negative step with the output high at ss_cold, which upsets the bench-carrier case too (section 9, finding F2). In a positive step the carrier stops while pp and pn are pulled below gnd_tx and restarts about 10 ns after the step (section 15). On draws of three mismatch samples that the design was not tuned on (`signoff sim signoff/olexa.toml cmti_tx --corner C --at state=1 --at pol=1 --samples 3 --seed 11`, outside CI, on commit 744abbc) the positive step with din high gives no crossing at tt or ss_hot; at ss_hot the receiver's hold released as late as 176.8 ns after the step in one sample, 7.7 ns before the run's end.
 
 ## 17. Limitations
 
@@ -339,8 +342,10 @@ Every upset but one is the positive step with din high, where the carrier stops 
 - Distortion exceeds 1.5 ns at 35 mV and ss_hot and at 70 mV and ss_cold in the sweep (section 14), and the CI run's 35 mV case at ss_hot gives 1.89 ns. The specified carrier is 49 mV.
 - Current-factor mismatch is not modelled by the kit for nfet_01v8 (section 6.3).
 - Ground steps of 0.1 kV/us upset the output in 12 of the 20 cases over the five corners, among them the positive step with the output low at every corner (section 9). At 100 kV/us the output holds in 19 of the 20 cases, and the negative step with the output high upsets it at ss_cold (section 5). Between the two, a positive 10 kV/us step with the output low and a 1 kV/us step held for 200 ns upset the output at tt (outside CI, section 9).
-- The transmitter's carrier window, the end-to-end falling delay and distortion, and the model's end-to-end delay are open (sections 10, 15 and 16). With the transmitter in place, a positive ground step of 100 kV/us with din high stops the carrier, which restarts only from what is left in the tank, and the output drops at four of the five corners; a negative step at ss_cold takes the gates 0.32 V below vss (section 16).
-- CI took 181.6 and 215.7 CPU-minutes in two quiet runs of the same simulations, against a budget of 200 (README).
+- The transmitter's carrier runs above its window at every corner (up to 117 mV at the gates at ff_cold_rhigh), and with it the end-to-end distortion misses its row at tt, ss_cold and ff_cold_rhigh and the model's end-to-end delay misses by 16 and 21% at ff_cold and ff_cold_rhigh (sections 10, 15 and 16). With the transmitter in place, a negative ground step of 100 kV/us at ss_cold with din high upsets the output, as with the bench carrier (F2).
+- The transmitter's figures depend on the simulator's time step: at ngspice's default trtol of 7, Gear integration read the carrier a third low and the frequency 7% low. The tx bench runs at 0.25 and the end-to-end decks at 1 (doc/notes/tx-integration-damping.md).
+- CI took 144.4 CPU-minutes in the last run, against a budget of 200; the receiver's unchanged groups read 25 to 45% below the two runs before it, so the machine ran faster, and the same simulations may read up to about 195 CPU-minutes (README).
 - The clamp and event block (`olexa_cmr`) is simulated as a schematic with estimated wire loads; it is not drawn yet.
+- The transmitter (`olexa_tx`) is simulated as a schematic with estimated wire loads; it is not drawn yet.
 - The sequencer's power is the flow's estimate with default activity, not a simulated workload, and the routed netlist is checked by the flow's own steps only.
 - dp with no carrier falls to 0.91 V at ss_hot, below the 1.0 V target of the plan; the baseband input keeps about 50 mV above its need with the carrier on.

@@ -86,3 +86,26 @@ A profile of the first 100 ns of the pattern at tt (ngspice `rusage`, outside CI
 A second quiet run in a fresh clone (commit ee67bf4, the cmti decks sharing an include, every figure equal) took 181.6 CPU-minutes and 31 min 17 s. The same simulations thus read 181.6 and 215.7, so the budget is met or missed by the machine's spread, and a 2-core machine would need 91 to 108 minutes of its 120 by CPU alone.
 
 **Fix.** Not yet. The levers seen, none tried on a recorded run: the model's end-to-end reference on the held-code receiver from the enabled operating point, as its other block runs do, which would skip the trim of 1.2 us and save about 50 s a run (8 CPU-minutes with the fault); and the transmitter's time-step cost in the link runs, whose cause inside ngspice is not traced. The link_e2e bench must trim first, because the receiver trims with the transmitter silent, so its carrier time cannot be cut.
+
+## With the transmitter redesigned
+
+**Measurement.** The CI run of commit 744abbc took 144.4 CPU-minutes and 23 min 4 s on 8 cores, in a fresh clone, with three short simulations of other work on the machine within its first 8 minutes. The same sampler read the groups from about 3 minutes into the run, so the unit tests and the build fall in the rest. Every receiver figure equals the run of commit ee67bf4, yet the receiver's groups read 25 to 45% lower than in the run of 02bf024, so the machine ran faster than then; the reading carries that spread.
+
+| group | runs | 02bf024 | 744abbc |
+|---|---|---|---|
+| link, the specification's rows | 10 | 32.7 | 24.3 |
+| link, the project's rows | 12 | 10.6 | 8.2 |
+| cmti | 44 | 32.2 | 18.1 |
+| trim and drift | 120 | 26.6 | 16.1 |
+| link_e2e | 5 | 46.1 | 23.2 |
+| cmti_tx | 20 | 22.2 | 12.7 |
+| tx | 5 | 5.9 | 12.1 |
+| model bench (with its transmitter part in 02bf024) | 5 | 16.8 | 5.9 |
+| model_e2e bench | 5 | | 11.7 |
+| planted faults | | 14.7 | 5.2 |
+| flow, layout, unit tests and the rest | | 8.0 | 7.0 |
+| whole run | | 215.7 | 144.4 |
+
+**Changes.** The tx bench runs at trtol 0.25, because at the default of 7 it read the carrier a third low (doc/notes/tx-integration-damping.md); it costs about twice as much. The model's transmitter part is a bench of its own (model_e2e), so the planted fault on the model's distortion row reruns only the receiver's model bench, and its transistor reference is the transmitter's own run into the held channel, which skips a second run with the trim. KLU in place of the default solver took a link_e2e run at tt from 315 to 296 s with every figure within 1 ps, and without the breakpoint source the run took the same 70,560 steps; neither is used. In a link_e2e run 70% of the time is device evaluation (208 of 295 s), so its cost follows the steps and the transistor count.
+
+**What the budget means now.** Scaled by the receiver's groups to the speed of the 02bf024 run, this run would read about 195 CPU-minutes: inside 200, with little margin. The transmitter's runs took 59.7 CPU-minutes here against the 40 set aside for them.

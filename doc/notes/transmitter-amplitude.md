@@ -1,6 +1,6 @@
 # Transmitter carrier outside its window
 
-**Failure.** The carrier that olexa_tx sets at the receiver gates must stay within 40 to 70 mV peak over the settled part of every burst. As built, the tx bench (schematic of olexa_tx with the extracted receiver core, `signoff sim signoff/olexa.toml tx --corner C`) gives the figures below.
+**Failure.** The carrier that olexa_tx sets at the receiver gates must stay within 40 to 70 mV peak over the settled part of every burst. The tx bench (schematic of olexa_tx with the extracted receiver core, `signoff sim signoff/olexa.toml tx --corner C`) gave the figures below for the design of commit ee67bf4, read at ngspice's default trtol of 7, which damps the tank and reads the carrier low (doc/notes/tx-integration-damping.md). The figures of the design as built, at a converged step, follow the attempts below.
 
 | corner | start (ns) | stop (ns) | carrier min (mV) | carrier max (mV) | frequency (GHz) | current (mA) |
 |---|---|---|---|---|---|---|
@@ -41,6 +41,8 @@ Start and current meet their rows everywhere. The carrier is too high at tt and 
 | 19 | detector tail 15 uA, precharge 465 uA, quench driver (below) | | 19.4 to 45.8 | | | 70.5 to 86.0 |
 | 20 | replica offset 17% smaller (5.8 to 4.8 um), precharge 506 uA, quench driver | 61.1 to 85.1 | 42.6 to 53.8 | | 76.1 to 104.4 | |
 
+As built (all of the above that is marked kept, and the replica offset of the section on ss_hot below), the CI run of commit 744abbc reads the carrier at the gates as 70.6 to 101.9 mV at tt, 54.6 to 74.6 at ss_hot, 65.5 to 89.6 at ss_cold, 80.9 to 110.8 at ff_cold and 91.6 to 117.3 at ff_cold_rhigh, at 2.30 to 2.52 GHz.
+
 A lower precharge takes the first bursts down (the end-to-end run's first burst at ss_cold: 197 mV at 640 uA, 154 at 506 uA, 139 at 465 uA) and the distortion with them, but the fast corners hardly move, and neither does a smaller offset at tt or ff_cold: there the loop is still settling at the end of the 200 ns burst and has not reached its balance. A faster loop brings tt and the fast corners in, but at ss_hot it takes the current below what sustains the carrier after the first burst's overshoot, and the carrier dies in the long burst. Kept: the 465 uA precharge with the quench driver. The loop's gain near balance is small: in the cmti_tx run at tt the detector's and replica's diode nodes differ by 3 mV between no carrier and the carrier near its target, so the error that the integrator sees near balance is a few percent of its tail. What is left is a detector with more gain near balance, or a loop whose gain falls once the carrier has come near its target, together with a precharge that tracks the need.
 
 # Restart after a ground step
@@ -71,7 +73,9 @@ A lower precharge takes the first bursts down (the end-to-end run's first burst 
 
 **Fix.** The inverter is 24 and 12 um. The stop at ss_cold fell to 1.61 ns and every start by 0.1 ns, and the end-to-end distortion at ss_cold from 2.03 to 1.63 ns at the 506 uA precharge. The sharper edge leaves a ring of 15 to 20 mV at the gates at about 6.5 GHz after the quench at tt, so the stop there reads 0.88 ns against 0.67 ns.
 
-**Mismatch.** On a draw that the design was not tuned on (`signoff sim signoff/olexa.toml tx --corner tt --samples 5 --seed 7`, outside CI) the carrier spans 35.5 to 85.1 mV over the five samples (one sample 35.5 to 61.6 mV, another 74.2 to 85.1 mV), against 65.4 to 80.0 mV without mismatch. The loop's reference is the match of the detector pair, the replica pair and the offset string's source and sink, so these need larger devices as well.
+**Mismatch, as built.** The same draw (`signoff sim signoff/olexa.toml tx --corner tt --samples 5 --seed 7`, outside CI, commit 744abbc) gives the carrier at 63.8 to 115.8 mV over the five samples (smallest peaks 63.8 to 78.6 mV, largest 88.6 to 115.8 mV), against 70.6 to 101.9 mV without mismatch. The restart and the larger offset hold on a draw they were not tuned on: `signoff sim signoff/olexa.toml cmti_tx --corner C --at state=1 --at pol=1 --samples 3 --seed 11` gives no crossing in any sample at tt or ss_hot; at ss_hot one sample's hold released 176.8 ns after the step, 7.7 ns before the run's end.
+
+**Mismatch, design of commit ee67bf4.** On a draw that the design was not tuned on (`signoff sim signoff/olexa.toml tx --corner tt --samples 5 --seed 7`, outside CI) the carrier spans 35.5 to 85.1 mV over the five samples (one sample 35.5 to 61.6 mV, another 74.2 to 85.1 mV), against 65.4 to 80.0 mV without mismatch. The loop's reference is the match of the detector pair, the replica pair and the offset string's source and sink, so these need larger devices as well.
 
 **What remains.** The current that the oscillator needs rises about 1 uA/K and with the slow process, so the precharge and the floor should come from a reference that tracks it, such as a constant-gm cell in weak inversion, and the loop then starts within about 15%. Without that, a fast loop kills the oscillation at the corners where the precharge is high and a slow one leaves the fast corners high. The kick's charge should also stop following vdd_tx. The rows tx_vin_min and tx_vin_max stand open with the figures above.
 
@@ -102,3 +106,4 @@ A lower precharge takes the first bursts down (the end-to-end run's first burst 
 **Attempts.**
 1. The loop's settling in the model: the carrier's level follows settled + (first - settled) exp(-t_int / tau), where t_int is the time the loop has integrated (from 4 ns after each rising edge of din to its fall), fitted by least squares on the settled part of every burst. The transmitter's block run arms on the short pattern at 1230 ns after a quiet microsecond, as the end-to-end runs do, and runs at trtol 1 like them; it drives the held channel and gives the transistors' delays from din to dout too, so the model bench no longer runs the trim for them, and it is a bench of its own (model_e2e) so that the planted fault on the model's rows does not rerun it. Runs of `signoff sim signoff/olexa.toml model_e2e --corner C` on the final transmitter, outside CI: 16.0% at tt, 16.4% at ss_hot, 9.0% at ss_cold. The model's rising delay was 0.3 to 0.5 ns long: one pole from zero does not follow a start in which the kick sets part of the carrier within a half cycle and the envelope grows from there.
 2. The kick's share as a third start parameter (0 to 0.9 in tenths), the envelope jumping to that share of the level at the start. Delay, time constant and share trade off on half-cycle peaks, so the tests judge a fitted start on the times at which it reaches 50% and 90% of its level. Then 10.3% at tt, 8.2% at ss_hot, 6.9% at ss_cold, but 16.2% at ff_cold and 20.2% at ff_cold_rhigh, where the model's falling delay is 0.4 to 0.6 ns long. There the carrier at the gates is 117 to 131 mV over the pattern, more than twice the 49 mV step on which the receiver's model takes its parameters, so the row stands on the carrier window (tx_vin_max).
+3. A compressed detector law, swing = gain v^2 / (1 + (v / sat)^2), with sat from a second detector step at 140 mV (a copy of the bench with that step, outside CI and not kept). The larger step gave 405 mV of swing at ff_cold and 512 mV at ff_cold_rhigh for 141.7 mV at the gates: no compression at ff_cold, and sat at 1.15 V at ff_cold_rhigh, so the errors stayed (16.3% and 20.8%). The long modelled fall lies past the detector; the baseband, which the model takes as linear, clips on a swing of 400 to 500 mV, and a clipped output falls to the threshold sooner. A baseband with its clip level in the model is the step left.
