@@ -42,7 +42,7 @@ XCK2   kn       pn       sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ sets about 
 * pair has its bias again; then rsb rises and k1 falls, as at a din edge.
 XMRS1  rd       gnd_tx   pp       gnd_tx  sky130_fd_pr__nfet_01v8 W=0.5 L=1        AD=0.145 AS=0.145 PD=1.58 PS=1.58            $ on only with pp a threshold below gnd_tx, about 30 uA
 XMRS2  rd       gnd_tx   pn       gnd_tx  sky130_fd_pr__nfet_01v8 W=0.5 L=1        AD=0.145 AS=0.145 PD=1.58 PS=1.58            $ on only with pn a threshold below gnd_tx, about 30 uA
-XMRD   rd       rd       vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=1 L=0.5        AD=0.29 AS=0.29 PD=2.58 PS=2.58              $ holds rd near 0.9 V at the sensors' 30 uA
+XMRD   rd       rd       vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=1 L=0.5        AD=0.29 AS=0.29 PD=2.58 PS=2.58              $ diode for the sensors' 30 uA, rd near 0.2 V while they conduct
 XMRM   rs       rd       vdd_tx   vdd_tx  sky130_fd_pr__pfet_01v8 W=1 L=0.5        AD=0.29 AS=0.29 PD=2.58 PS=2.58              $ 30 uA into rs while a step lasts
 XMRK   rs       ibias_tx gnd_tx   gnd_tx  sky130_fd_pr__nfet_01v8 W=0.5 L=2        AD=0.145 AS=0.145 PD=1.58 PS=1.58            $ quarter unit, 2.5 uA
 XCRS   rs       gnd_tx   sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9   $ about 10 ns of fall with 2.5 uA

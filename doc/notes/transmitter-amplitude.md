@@ -51,7 +51,7 @@ A lower precharge takes the first bursts down (the end-to-end run's first burst 
 
 **Cause.** The barrier draws about 12 mA a side out of pp and pn during the ramp and pulls them to about -1.1 V against gnd_tx (run at tt with pp, pn, vctl and the detector saved, outside CI). The pair cuts off, the tank rings down to exactly zero, and after the ramp pp and pn return to 0.72 V with no differential left: ngspice has no noise, and the next kick would come only at the next rising edge of din. The loop saw almost no error and let vctl drift by 10 mV in 100 ns.
 
-**Fix.** Two NMOS sensors, gates on gnd_tx and sources on pp and pn, conduct only while the tank lies a threshold below gnd_tx; a PMOS mirror raises rs, which falls through a 2.5 uA sink about 10 ns after the tank is back, and k1 is now a NAND of dq and rsb, so the kick fires again as at a din edge. With din low k1 stays high and nothing fires. The positive step with din high then gave no crossing at the four corners (one run each, tank 13 by 13 um, limiter 40 um), and in the CI run of the final design as the datasheet gives.
+**Fix.** Two NMOS sensors, gates on gnd_tx and sources on pp and pn, conduct only while the tank lies a threshold below gnd_tx; a PMOS mirror raises rs, which falls through a 2.5 uA sink about 10 ns after the tank is back, and k1 is now a NAND of dq and rsb, so the kick fires again as at a din edge. With din low k1 stays high and nothing fires. A run at tt with din high and a positive step (commit 73f56da, outside CI, the diode's current read through a 0 V source in a copy of the run) gives 29.5 uA in the sensors while the tank is below gnd_tx, rd at 0.20 V, rs at the rail within 3 ns, and rs back through 0.98 V 11.5 ns after the step's end, when the kick fires. The positive step with din high then gave no crossing at the four corners (one run each, tank 13 by 13 um, limiter 40 um), and in the CI run of the final design as the datasheet gives.
 
 # Carrier fading after the restart at ss_hot
 
