@@ -280,7 +280,7 @@ The sweep curves are drawn by `doc/sweep_plots.py` from `doc/sweep/temperature.c
 
 ## 15. Transmitter
 
-`olexa_tx` drives the coupler's primary (pp, pn) as the inductor of an LC oscillator and keys the carrier with din. An NMOS cross-coupled pair is fed from above by two pairs of PMOS current sources: a fixed floor of 145 uA a side, and a loop share set by vctl. A 0.48 pF MIM capacitor (15.5 by 15.5 um) across the tank sets 2.30 to 2.52 GHz with the primary's 5 nH and the devices. While din is low a switch of 160 um across the tank holds pp and pn together and the current keeps flowing, so the tank's common mode moves only by what the oscillation itself shifts, and the barrier capacitance carries almost no common-mode charge into the receiver at a data edge. The switch's gate comes from an inverter of 24 and 12 um on din, so that it reaches the rail within the first carrier cycle at ss, -40 C. At each rising edge the switch opens and two MIM capacitors of 47 fF take opposite 50 ps edges into pp and pn, which starts the oscillation within a cycle. ngspice has no device noise, and silicon starts from noise at an unknown time, so this kick is what makes the start a design figure. A limiter of 24 um under the pair, in triode in normal use, caps its current near 1.2 mA, so that a negative ground step lifts pp and pn instead of driving the pair into oscillation against the quench. A positive ground step draws the barrier's current out of pp and pn and pulls them about 1 V below gnd_tx, which cuts the pair off and empties the tank; two small NMOS sensors with their gates on gnd_tx see it, and about 10 ns after the tank is back the kick fires again, as at a din edge (doc/notes/transmitter-amplitude.md).
+`olexa_tx` drives the coupler's primary (pp, pn) as the inductor of an LC oscillator and keys the carrier with din. An NMOS cross-coupled pair is fed from above by two pairs of PMOS current sources: a fixed floor of 145 uA a side, and a loop share set by vctl. A 0.48 pF MIM capacitor (15.5 by 15.5 um) across the tank sets 2.30 to 2.52 GHz with the primary's 5 nH and the devices. While din is low a switch of 160 um across the tank holds pp and pn together and the current keeps flowing, so the tank's common mode moves only by what the oscillation itself shifts, and the barrier capacitance carries almost no common-mode charge into the receiver at a data edge. The switch conducts only with its gate near the rail, because its source and drain sit at the tank's 0.7 V, so its gate comes from an inverter of 24 and 12 um on din; at ss_cold the stop fell from 1.80 to 1.61 ns with it (doc/notes/transmitter-amplitude.md). At each rising edge the switch opens and two MIM capacitors of 47 fF take opposite 50 ps edges into pp and pn, which starts the oscillation within a cycle. ngspice has no device noise, and silicon starts from noise at an unknown time, so this kick is what makes the start a design figure. A limiter of 24 um under the pair, in triode in normal use, caps its current near 1.2 mA, so that a negative ground step lifts pp and pn instead of driving the pair into oscillation against the quench. A positive ground step draws the barrier's current out of pp and pn and pulls them about 1 V below gnd_tx, which cuts the pair off and empties the tank; two small NMOS sensors with their gates on gnd_tx see it, and about 10 ns after the tank is back the kick fires again, as at a din edge (doc/notes/transmitter-amplitude.md).
 
 The amplitude loop compares a detector pair, AC-coupled to the tank through 1 pF, with a replica pair whose gates sit above and below the same centre by 10 uA through a poly resistor. Both pairs share one tail in weak inversion, so the split of its current balances near a tank amplitude of 1.4 times that offset. Their difference drives vctl through 40 kOhm into 0.5 pF (a proportional and an integral path) from 4 ns after din rises until it falls, and vctl holds between bursts. From enable until the first rising edge of din, vctl is set from a replica of the loop share, for 465 uA in all. The oscillator runs from vdd_tx at 1.62 V and -40 C because nothing is stacked under the pair but the limiter. A complementary pair, as first planned, leaves 30 mV for its tail there (doc/notes/transmitter-amplitude.md).
 
@@ -344,7 +344,7 @@ The one upset is the negative step with the output high at ss_cold, which upsets
 - Ground steps of 0.1 kV/us upset the output in 12 of the 20 cases over the five corners, among them the positive step with the output low at every corner (section 9). At 100 kV/us the output holds in 19 of the 20 cases, and the negative step with the output high upsets it at ss_cold (section 5). Between the two, a positive 10 kV/us step with the output low and a 1 kV/us step held for 200 ns upset the output at tt (outside CI, section 9).
 - The transmitter's carrier runs above its window at every corner (up to 117 mV at the gates at ff_cold_rhigh), and with it the end-to-end distortion misses its row at tt, ss_cold and ff_cold_rhigh and the model's end-to-end delay misses by 16 and 21% at ff_cold and ff_cold_rhigh (sections 10, 15 and 16). With the transmitter in place, a negative ground step of 100 kV/us at ss_cold with din high upsets the output, as with the bench carrier (F2).
 - The transmitter's figures depend on the simulator's time step: at ngspice's default trtol of 7, Gear integration read the carrier a third low and the frequency 7% low. The tx bench runs at 0.25 and the end-to-end decks at 1 (doc/notes/tx-integration-damping.md).
-- CI took 128.8 CPU-minutes in the last run, against a budget of 200; the receiver's unchanged runs took 59% of the CPU they took in the run of commit 02bf024, so the machine ran faster, and at that run's speed this CI would take about 220 CPU-minutes (README).
+- CI took 128.2 CPU-minutes in the last run, against a budget of 200; the receiver's unchanged runs took 61% of the CPU they took in the run of commit 02bf024, so the machine ran faster, and at that run's speed this CI would take about 210 CPU-minutes (README).
 - The clamp and event block (`olexa_cmr`) is simulated as a schematic with estimated wire loads; it is not drawn yet.
 - The transmitter (`olexa_tx`) is simulated as a schematic with estimated wire loads; it is not drawn yet.
 - The sequencer's power is the flow's estimate with default activity, not a simulated workload, and the routed netlist is checked by the flow's own steps only.

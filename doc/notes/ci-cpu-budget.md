@@ -89,25 +89,25 @@ A second quiet run in a fresh clone (commit ee67bf4, the cmti decks sharing an i
 
 ## With the transmitter redesigned
 
-**Measurement.** The CI runs of commits 744abbc and 73f56da (the same simulations, every figure equal) took 144.4 CPU-minutes in 23 min 4 s and 128.8 CPU-minutes in 20 min 14 s on 8 cores, each in a fresh clone; three short simulations of other work ran within the first 8 minutes of the first, nothing else during the second. The same sampler read the groups from a few seconds (second run) or about 3 minutes (first run) into the run, so the unit tests and the build fall in the rest.
+**Measurement.** The CI runs of commits 744abbc, 73f56da and d7e66a9 (the same simulations, every figure equal) took 144.4 CPU-minutes in 23 min 4 s, 128.8 in 20 min 14 s and 128.2 in 20 min 12 s on 8 cores, each in a fresh clone; three short simulations of other work ran within the first 8 minutes of the first, nothing else during the others. The same sampler read the groups from a few seconds (the later runs) or about 3 minutes (the first) into the run, so the unit tests and the build fall in the rest.
 
-| group | runs | 02bf024 | 744abbc | 73f56da |
-|---|---|---|---|---|
-| link, the specification's rows | 10 | 32.7 | 24.3 | 19.0 |
-| link, the project's rows | 12 | 10.6 | 8.2 | 6.3 |
-| cmti | 44 | 32.2 | 18.1 | 19.0 |
-| trim and drift | 120 | 26.6 | 16.1 | 16.3 |
-| link_e2e | 5 | 46.1 | 23.2 | 20.8 |
-| cmti_tx | 20 | 22.2 | 12.7 | 13.3 |
-| tx | 5 | 5.9 | 12.1 | 11.1 |
-| model bench (with its transmitter part in 02bf024) | 5 | 16.8 | 5.9 | 5.2 |
-| model_e2e bench | 5 | | 11.7 | 6.2 |
-| planted faults | | 14.7 | 5.2 | 5.7 |
-| flow, layout, unit tests and the rest | | 8.0 | 7.0 | 5.8 |
-| whole run | | 215.7 | 144.4 | 128.8 |
+| group | runs | 02bf024 | 744abbc | 73f56da | d7e66a9 |
+|---|---|---|---|---|---|
+| link, the specification's rows | 10 | 32.7 | 24.3 | 19.0 | 20.0 |
+| link, the project's rows | 12 | 10.6 | 8.2 | 6.3 | 7.4 |
+| cmti | 44 | 32.2 | 18.1 | 19.0 | 17.5 |
+| trim and drift | 120 | 26.6 | 16.1 | 16.3 | 17.5 |
+| link_e2e | 5 | 46.1 | 23.2 | 20.8 | 19.6 |
+| cmti_tx | 20 | 22.2 | 12.7 | 13.3 | 13.0 |
+| tx | 5 | 5.9 | 12.1 | 11.1 | 10.1 |
+| model bench (with its transmitter part in 02bf024) | 5 | 16.8 | 5.9 | 5.2 | 5.2 |
+| model_e2e bench | 5 | | 11.7 | 6.2 | 6.2 |
+| planted faults | | 14.7 | 5.2 | 5.7 | 5.8 |
+| flow, layout, unit tests and the rest | | 8.0 | 7.0 | 5.8 | 5.8 |
+| whole run | | 215.7 | 144.4 | 128.8 | 128.2 |
 
-The receiver's link, cmti, trim and drift runs did not change, yet took 102.1, 66.7 and 60.6 CPU-minutes in the three runs: the machine ran 1.5 to 1.7 times faster than in the run of 02bf024. At that run's speed the last CI would take about 220 CPU-minutes, and at the speed of the run of ee67bf4 (181.6 CPU-minutes for the simulations that took 215.7 in 02bf024) about 185.
+The receiver's link, cmti, trim and drift runs did not change, yet took 102.1, 66.7, 60.6 and 62.4 CPU-minutes in the four runs: the machine ran 1.5 to 1.7 times faster than in the run of 02bf024. At that run's speed the last CI would take about 210 CPU-minutes, and at the speed of the run of ee67bf4 (181.6 CPU-minutes for the simulations that took 215.7 in 02bf024) about 180.
 
 **Changes.** The tx bench runs at trtol 0.25, because at the default of 7 it read the carrier a third low (doc/notes/tx-integration-damping.md); it costs about twice as much. The model's transmitter part is a bench of its own (model_e2e), so the planted fault on the model's distortion row reruns only the receiver's model bench, and its transistor reference is the transmitter's own run into the held channel, which skips a second run with the trim. KLU in place of the default solver took a link_e2e run at tt from 315 to 296 s with every figure within 1 ps, and without the breakpoint source the run took the same 70,560 steps; neither is used. In a link_e2e run 70% of the time is device evaluation (208 of 295 s), so its cost follows the steps and the transistor count.
 
-**What the budget means now.** Both runs meet 200 CPU-minutes as measured. The transmitter's runs took 51.4 CPU-minutes of the last run against the 40 set aside for them, and on the machine at its slowest the whole run would be over the budget. The levers left are those of the plan: fewer devices in the static cells that every step evaluates (the two-segment trim replaces the trim cells), and a transmitter with fewer devices on its carrier path.
+**What the budget means now.** All three runs meet 200 CPU-minutes as measured. The transmitter's runs took 48.9 CPU-minutes of the last run against the 40 set aside for them, and on the machine at its slowest the whole run would be over the budget. The levers left are those of the plan: fewer devices in the static cells that every step evaluates (the two-segment trim replaces the trim cells), and a transmitter with fewer devices on its carrier path.
