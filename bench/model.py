@@ -41,6 +41,8 @@ GRID_S = 5e-12
 
 # transmitter burst fit
 TX_SETTLE_NS = 3.0
+# The start at ss_hot grows over several ns, so the fit reads 6 ns past
+# each edge and allows time constants to 10 ns.
 TX_WINDOW_NS = (-0.5, 6.0)
 TX_DELAY_MAX_NS = 3.0
 TX_TAU_NS = (0.005, 10.0)
@@ -295,15 +297,15 @@ def integrating_time(times, bursts):
     return total
 
 
-def settled_carrier(peak_time, peak, bursts):
-    """Mean carrier peak from TX_SETTLE_NS after din rises to its fall,
-    as the transmitter rows read it."""
+def settled_part(peak_time, peak, bursts):
+    """Which carrier peaks lie from TX_SETTLE_NS after din rises to its
+    fall, as the transmitter rows read them; fails with no carrier there."""
     inside = np.zeros(peak_time.size, dtype=bool)
     for rise, fall in bursts:
         inside |= (peak_time >= rise + TX_SETTLE_NS * NS) & (peak_time <= fall)
     if not inside.any() or peak[inside].mean() < measure.CARRIER_FLOOR:
         raise BenchError(f"no carrier in the burst at {bursts[0][0] / NS:.3f} ns")
-    return float(peak[inside].mean())
+    return inside
 
 
 def fit_loop(t_int, values):
@@ -347,12 +349,10 @@ def transmitter_figures(table):
 
     # carrier level: the settled part of every burst against the loop's
     # integrating time
-    settled_carrier(peak_time, peak, bursts)
-    inside = np.zeros(peak_time.size, dtype=bool)
-    for rise, fall in bursts:
-        inside |= (peak_time >= rise + TX_SETTLE_NS * NS) & (peak_time <= fall)
+    inside = settled_part(peak_time, peak, bursts)
     settled, first, tau_loop = fit_loop(integrating_time(peak_time[inside], bursts), peak[inside])
-    figures = {"tx_vin_mv": settled / MV, "tx_vin0_mv": first / MV, "tx_tau_loop_ns": tau_loop / NS}
+    figures = {"tx_carrier_mv": float(peak[inside].mean()) / MV, "tx_vin_mv": settled / MV,
+               "tx_vin0_mv": first / MV, "tx_tau_loop_ns": tau_loop / NS}
 
     # start and stop
     # Each edge's pole runs toward the loop's level at that edge. A start
@@ -489,10 +489,6 @@ def transmitter_part(work, held, parameters, stop_ns):
     table = measure.read_table(work / "tx" / "tx.dat")
     figures = transmitter_figures(table)
     transistor_e2e = link_figures(work / "tx" / "link.dat", len(PATTERN), BIT_NS)
-    time = table.column("time")
-    peak_time, peak = measure.envelope_peaks(time, table.column("vgd"))
-    e2e_vin = settled_carrier(peak_time, peak,
-                              bursts_of(time, table.column("din") / table.column("vdd")))
 
     transmitter = {
         "TX_MODEL": 1,
@@ -511,7 +507,6 @@ def transmitter_part(work, held, parameters, stop_ns):
     reference_e2e = {"rise": transistor_e2e["tpd_rise_ns"], "fall": transistor_e2e["tpd_fall_ns"]}
     modelled_e2e = {"rise": e2e["tpd_rise_ns"], "fall": e2e["tpd_fall_ns"]}
     figures.update({
-        "transistor_e2e_vin_mv": e2e_vin / MV,
         "transistor_e2e_errors": transistor_e2e["errors"],
         "transistor_e2e_tpd_rise_ns": reference_e2e["rise"],
         "transistor_e2e_tpd_fall_ns": reference_e2e["fall"],

@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
-from measure import read_table, tian_loop_gain  # noqa: E402
+from measure import bursts_of, read_table, tian_loop_gain  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_cold_rhigh"]
@@ -160,11 +160,10 @@ def tx_plot(run, out):
     time = table.scale * 1e9
     din = column(table, "v(din)") / column(table, "v(vdd)")
     vgd = column(table, "vgd") * 1e3
-    rises = time[1:][(din[1:] > 0.5) & (din[:-1] <= 0.5)]
-    falls = time[1:][(din[1:] < 0.5) & (din[:-1] >= 0.5)]
+    rise, fall = bursts_of(time, din, np.ones_like(din))[2][0]
     figure, axes = plt.subplots(2, 2, sharex="col", figsize=(9, 5))
-    for side, (edge, title) in enumerate(((rises[0], "start, first burst after arming"),
-                                          (falls[0], "quench, end of the 200 ns burst"))):
+    for side, (edge, title) in enumerate(((rise, "start, first burst after arming"),
+                                          (fall, "quench, end of the 200 ns burst"))):
         window = (time > edge - 2) & (time < edge + 4)
         axes[0, side].plot(time[window] - edge, din[window], color="black")
         axes[1, side].plot(time[window] - edge, vgd[window], color="tab:blue", lw=0.8)

@@ -2,7 +2,7 @@
 
 **Failure.** The first burst after arming read 156 mV at the gates in the model's transmitter run (held receiver) and 281 mV in the end-to-end run (trimmed receiver) at tt, with the same precharge, the same kick and a first half-cycle of 69 mV in both. The tx bench gave the carrier as 2.46 GHz at tt.
 
-**Cause.** Gear integration damps an oscillation by an amount that grows steeply with the time step against the period, and it also slows it. Decks with the cosimulated sequencer run at trtol 1, which ngspice sets for XSPICE devices; the tx bench and the model's transmitter run have none and ran at the default trtol of 7, with steps of 31 ps (median) against 11 ps in the carrier. The tank's Q is about 3 and the carrier moves steeply with the oscillator's net gain, so the damping the integrator adds moved it by a third. The tx bench at tt (commit with the restart, limiter 24 um, tank 13 by 13 um, run by hand from its run folder) read:
+**Cause.** Gear integration damps an oscillation by an amount that grows steeply with the time step against the period, and it also slows it. Decks with the cosimulated sequencer run at trtol 1, which ngspice sets for XSPICE devices; the tx bench and the model's transmitter run have none and ran at the default trtol of 7, with steps of 31 ps (median) against 11 ps in the carrier. The tank's Q is about 3 and the carrier moves steeply with the oscillator's net gain, so the damping the integrator adds moved it by a third. The tx bench at tt (the design of commit ee67bf4 with the restart and the 24 um limiter, tank 13 by 13 um; one run of `signoff sim signoff/olexa.toml tx --corner tt`, then its run.sp rerun by hand with each setting, outside CI) read:
 
 | integration | carrier (mV at the gates) | frequency (GHz) | current (mA) | CPU (s) |
 |---|---|---|---|---|
