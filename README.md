@@ -16,9 +16,9 @@ A ground step between the transmitter and the receiver drives the barrier's C dV
 
 ## 1. Results
 
-The table lists every row of the specification and the project's own rows, from the CI run of 2026-12-21 (`.ci/run` on a fresh clone of commit 744abbc, `signoff run` on both configurations; the runs of commits 73f56da and d7e66a9 gave every figure to the last digit). Every receiver figure of that run (the link, link_short, cmti, trim, drift, loop, dacref and startup benches and the model bench, compared figure by figure) equals the run of commit ee67bf4, and the transmitter's rows come from the redesigned transmitter. Every transistor figure comes from the extracted core (`olexa_core`, drawn) with the other blocks as schematics with estimated wire loads and junction areas, the clamp and event block `olexa_cmr` among them, and the transmitter `olexa_tx` is a schematic; the model rows come from the real-number model with the parameters of that corner's block runs, and the flow rows from the sequencer's routed layout. The worst value over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_cold_rhigh) is given, and over 20 fixed-seed mismatch samples where the row asks for them. The specification's link rows run one PRBS7 period; the project's link rows at threshold codes 4 and 8 and at the offset extremes run a 29-bit pattern that keeps PRBS7's longest runs with an isolated bit after each, and gave every delay and distortion within 3 ps of PRBS7 (doc/notes/ci-cpu-budget.md). Sign-off's own table marks these rows "on the schematic" because the other blocks stay schematics; each run's `cells.spice` holds the core's extraction.
+The table lists every row of the specification and the project's own rows, from the CI run of 2026-12-21 (`.ci/run` on a fresh clone of commit 744abbc, `signoff run` on both configurations; the runs of commits 73f56da, d7e66a9 and ba01f18 gave every figure to the last digit). Every receiver figure of that run (the link, link_short, cmti, trim, drift, loop, dacref and startup benches and the model bench, compared figure by figure) equals the run of commit ee67bf4, and the transmitter's rows come from the redesigned transmitter. Every transistor figure comes from the extracted core (`olexa_core`, drawn) with the other blocks as schematics with estimated wire loads and junction areas, the clamp and event block `olexa_cmr` among them, and the transmitter `olexa_tx` is a schematic; the model rows come from the real-number model with the parameters of that corner's block runs, and the flow rows from the sequencer's routed layout. The worst value over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_cold_rhigh) is given, and over 20 fixed-seed mismatch samples where the row asks for them. The specification's link rows run one PRBS7 period; the project's link rows at threshold codes 4 and 8 and at the offset extremes run a 29-bit pattern that keeps PRBS7's longest runs with an isolated bit after each, and gave every delay and distortion within 3 ps of PRBS7 (doc/notes/ci-cpu-budget.md). Sign-off's own table marks these rows "on the schematic" because the other blocks stay schematics; each run's `cells.spice` holds the core's extraction.
 
-CI took 20 min 12 s of wall time and 128.2 CPU-minutes (user and system of the whole run, children included) on 8 cores, read by `/usr/bin/time` on `bash .ci/run` in a fresh clone of commit d7e66a9 with nothing else running. The runs of commits 73f56da and 744abbc, the same simulations with every figure equal, took 20 min 14 s and 128.8 CPU-minutes, and 23 min 4 s and 144.4 CPU-minutes. The plan's budget is 200 CPU-minutes, so that a 2-core machine finishes within the 120 minutes that CI allows; all three runs meet it. The machine's speed varies, though: the receiver's link, cmti, trim and drift runs, whose simulations and figures have not changed, took 62.4 CPU-minutes in the last run against 102.1 in the run of commit 02bf024, so at that run's speed this CI would take about 210 CPU-minutes, and at the speed of the run of commit ee67bf4 about 180. The transmitter's runs took 48.9 CPU-minutes of the last run against the 40 set aside for them: link_e2e 19.6, cmti_tx 13.0, the tx bench 10.1 (it now runs at a converged time step) and the model_e2e bench 6.2, a bench of its own so that the model's planted fault does not rerun it (the faults took 5.8). The budget by group, each group's measured figure and the levers taken and left are in doc/notes/ci-cpu-budget.md.
+CI took 19 min 56 s of wall time and 128.0 CPU-minutes (user and system of the whole run, children included) on 8 cores, read by `/usr/bin/time` on `bash .ci/run` in a fresh clone of commit ba01f18 with nothing else running. The runs of commits d7e66a9, 73f56da and 744abbc, the same simulations with every figure equal, took 20 min 12 s and 128.2, 20 min 14 s and 128.8, and 23 min 4 s and 144.4 CPU-minutes. The plan's budget is 200 CPU-minutes, so that a 2-core machine finishes within the 120 minutes that CI allows; all four runs meet it. The machine's speed varies, though: the receiver's link, cmti, trim and drift runs, whose simulations and figures have not changed, took 62.2 CPU-minutes in the last run against 102.1 in the run of commit 02bf024, so at that run's speed this CI would take about 210 CPU-minutes, and at the speed of the run of commit ee67bf4 about 180. The transmitter's runs took 48.8 CPU-minutes of the last run against the 40 set aside for them: link_e2e 20.2, cmti_tx 12.4, the tx bench 9.9 (it now runs at a converged time step) and the model_e2e bench 6.3, a bench of its own so that the model's planted fault does not rerun it (the faults took 5.3). The budget by group, each group's measured figure and the levers taken and left are in doc/notes/ci-cpu-budget.md.
 
 The table below gives each row's worst figure and its status. The transmitter's rows follow the receiver's; the ground-step rows with the transmitter are over its 20 cases at 100 kV/us.
 

@@ -344,7 +344,7 @@ The one upset is the negative step with the output high at ss_cold, which upsets
 - Ground steps of 0.1 kV/us upset the output in 12 of the 20 cases over the five corners, among them the positive step with the output low at every corner (section 9). At 100 kV/us the output holds in 19 of the 20 cases, and the negative step with the output high upsets it at ss_cold (section 5). Between the two, a positive 10 kV/us step with the output low and a 1 kV/us step held for 200 ns upset the output at tt (outside CI, section 9).
 - The transmitter's carrier runs above its window at every corner (up to 117 mV at the gates at ff_cold_rhigh), and with it the end-to-end distortion misses its row at tt, ss_cold and ff_cold_rhigh and the model's end-to-end delay misses by 16 and 21% at ff_cold and ff_cold_rhigh (sections 10, 15 and 16). With the transmitter in place, a negative ground step of 100 kV/us at ss_cold with din high upsets the output, as with the bench carrier (F2).
 - The transmitter's figures depend on the simulator's time step: at ngspice's default trtol of 7, Gear integration read the carrier a third low and the frequency 7% low. The tx bench runs at 0.25 and the end-to-end decks at 1 (doc/notes/tx-integration-damping.md).
-- CI took 128.2 CPU-minutes in the last run, against a budget of 200; the receiver's unchanged runs took 61% of the CPU they took in the run of commit 02bf024, so the machine ran faster, and at that run's speed this CI would take about 210 CPU-minutes (README).
+- CI took 128.0 CPU-minutes in the last run, against a budget of 200; the receiver's unchanged runs took 61% of the CPU they took in the run of commit 02bf024, so the machine ran faster, and at that run's speed this CI would take about 210 CPU-minutes (README).
 - The clamp and event block (`olexa_cmr`) is simulated as a schematic with estimated wire loads; it is not drawn yet.
 - The transmitter (`olexa_tx`) is simulated as a schematic with estimated wire loads; it is not drawn yet.
 - The sequencer's power is the flow's estimate with default activity, not a simulated workload, and the routed netlist is checked by the flow's own steps only.
