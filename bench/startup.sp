@@ -6,6 +6,7 @@ olexa startup bench: enable step, replica loop settling
 .option method=gear
 
 .include $ROOT/bench/stimulus.inc
+.include $ROOT/bench/olexa_rx_held.inc
 
 * ======================================================================
 * Coupler, no carrier
@@ -14,24 +15,39 @@ rsrc    0     pp    50
 xcoup   pp 0 gp gn ct coupler
 
 * ======================================================================
-* Core, bias and the baseband input on dp and dn
+* Sequencer outputs while the loop settles
 * ======================================================================
-xcore   gp gn ct ctr dp dn ib_ota ib_ref en loop loop vdd 0 olexa_core
-xcmr    ct en event vdd 0 olexa_cmr
-xbias   ibias vref en ib_ota ib_ref ib_bb1 ib_bb2 ib_cmp ib_dac loop_dac loop_dac
-+       vdd 0 olexa_bias
-xbb     dp dn bbp bbn ib_bb1 ib_bb2 vdd 0 olexa_bb
+* Code 32 (only code5 high), half step and threshold off, ready low: the
+* slicer's midscale and code cells load ct and ctr as in the channel.
+vcode5  code5 0     {vdd}
+vlow    low   0     0
 
-* slicer input and DAC reference stand in as diodes
-xcmp    ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-xdac    ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+* ======================================================================
+* Receive channel
+* ======================================================================
+xrx     gp gn ct ibias vref en low low low low low code5 low
++       low low low low low dout dp vdd 0 olexa_rx_held
+cload   dout  0     1p
 
+* The final value is read at 2 us: the clamp gates and the DAC
+* reference still creep for about a microsecond after enable.
 .control
 set num_threads=1
-save v(en) v(ct) v(dp) v(dn)
-tran 100p 800n 0 100p
-meas tran ct_v find v(ct) at=800n
-meas tran dn_v find v(dn) at=800n
+save v(vdd) v(en) v(ct) v(dp) v(xrx.dn) v(xrx.ib_ref) v(xrx.xcore.tapr) v(xrx.loop_core)
+tran 100p 2u 0 100p
+meas tran ct_v   find v(ct) at=2u
+meas tran dn_v   find v(xrx.dn) at=2u
+meas tran tap_v  find v(xrx.loop_core) at=2u
+meas tran tapr_v find v(xrx.xcore.tapr) at=2u
+meas tran ref_v  find v(xrx.ib_ref) at=2u
+meas tran vdd_v  find v(vdd) at=2u
+
+* Replica current against twice ib_ref: the replica's load drop over
+* the reference branch's, whose two segments carry half the current.
+let ota_in_mv = (tapr_v - tap_v) * 1000
+let replica_ratio = (vdd_v - dn_v) / (vdd_v - ref_v)
+echo "ota_in_mv = $&ota_in_mv"
+echo "replica_ratio = $&replica_ratio"
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(en) v(ct)
