@@ -15,6 +15,7 @@ OUT = ROOT / "build" / "gds" / "olexa_core.gds"
 # ======================================================================
 
 L_MIN = 0.15
+L_MIRROR = 0.5
 FINGER_W = 5.0
 
 # detector rows and the channel between them
@@ -239,10 +240,10 @@ def draw():
     # ==================================================================
     # Bias loop OTA: PMOS rows in one well
     # ==================================================================
-    # P1: XM5 (4 fingers), XM6 (16) and XM17 (2) share gate ib_ota and
-    # source vdd.
-    prow1 = Row(c, XD, Y_PROW, FINGER_W, L_MIN, ["ib_ota"] * 22, "p", "top")
-    p1_net = ["vdd", "ib_ota"] * 2 + ["vdd"] + ["tail", "vdd"] * 8 + ["vcas", "vdd"]
+    # P1: XM5 (2 fingers), XM6 (6) and XM17 (1) share gate ib_ota and
+    # source vdd, at L_MIRROR.
+    prow1 = Row(c, XD, Y_PROW, FINGER_W, L_MIRROR, ["ib_ota"] * 9, "p", "top")
+    p1_net = ["vdd", "ib_ota", "vdd"] + ["tail", "vdd"] * 3 + ["vcas"]
     # P2: XM7 (A, loop_in) and XM8 (B, tapr) as ABBA around shared tail
     # sources, two dummies at each end.
     p2_gates = ["dl"] * 2 + units("ABBA", {"A": "loop_in", "B": "tapr"}) + ["dr"] * 2
@@ -270,9 +271,9 @@ def draw():
     # lines over the PMOS rows
     hwire(c, "met2", X_VDD, xm11.column(0), Y_VDD)
     via(c, X_VDD, Y_VDD, "met2", "met3")
-    hwire(c, "met2", 1.2, prow1.column(3), Y_IBOTA)
-    hwire(c, "met2", prow1.column(5), prow2.column(12), Y_TAIL)
-    hwire(c, "met2", prow1.column(21), X_VCAS, Y_VCAS)
+    hwire(c, "met2", 1.2, prow1.column(1), Y_IBOTA)
+    hwire(c, "met2", prow1.column(3), prow2.column(12), Y_TAIL)
+    hwire(c, "met2", prow1.column(9), X_VCAS, Y_VCAS)
     via(c, X_VCAS, Y_VCAS, "met2", "met3")
     hwire(c, "met2", 14.4, prow2.column(9), Y_MIR)
     hwire(c, "met2", prow2.column(5), prow2.column(7), Y_CTP)
@@ -302,14 +303,17 @@ def draw():
     # ==================================================================
     # NMOS: mirror load, cascode bias diode, enable
     # ==================================================================
-    n_mirror = Row(c, 2.0, Y_NROW, 4.0, 1.0, ["mir", "mir"], "n", "top")       # XM9, XM10
-    n_diode = Row(c, 7.0, Y_NROW, 2.0, 1.0, ["vcs2"], "n", "top")              # XM18
-    n_hold = Row(c, 10.0, Y_NROW, 1.0, L_MIN, ["enb", "enb"], "n", "top")      # XM13, XM14
-    n_inv = Row(c, 13.0, Y_NROW, 0.5, L_MIN, ["en"], "n", "top")               # XM12
-    n_mirror.tie("mir", 0)
+    # XM9 (4 fingers) and XM10 (4) share the middle source.
+    n_mirror = Row(c, 2.0, Y_NROW, 4.0, L_MIRROR, ["mir"] * 8, "n", "top")  # XM9, XM10
+    n_diode = Row(c, 10.5, Y_NROW, 2.0, 1.0, ["vcs2"], "n", "top")            # XM18
+    n_hold = Row(c, 13.5, Y_NROW, 1.0, L_MIN, ["enb", "enb"], "n", "top")     # XM13, XM14
+    n_inv = Row(c, 16.5, Y_NROW, 0.5, L_MIN, ["en"], "n", "top")              # XM12
+    n_mirror.tie("mir", 1)
+    n_mirror.tie("mir", 3)
     n_diode.tie("vcs2", 0)
     below = {"vss": Y_VSSN, "ctr": Y_CTRN, "ct": Y_CTN, "enb": Y_ENBN}
-    for row, nets in ((n_mirror, [None, "vss", "ct"]), (n_diode, [None, "vss"]),
+    mirror_nets = ["vss", None, "vss", None, "vss", "ct", "vss", "ct", "vss"]
+    for row, nets in ((n_mirror, mirror_nets), (n_diode, [None, "vss"]),
                       (n_hold, ["ct", "vss", "ctr"]), (n_inv, ["enb", "vss"])):
         bottom, _ = row.column_span()
         for index, net in enumerate(nets):
@@ -320,8 +324,8 @@ def draw():
         x, y_strap = row.strap_center(net)[0]
         stub(c, x, y_strap, y)
 
-    tap(c, 1.5, -17.6, 15.0, -17.1, "p")
-    stub(c, 1.8, -17.35, Y_VSSN)
+    tap(c, 1.5, -17.6, 18.5, -17.1, "p")
+    stub(c, n_mirror.column(0), -17.35, Y_VSSN)
 
     # lines above the NMOS rows
     x_mir = n_mirror.strap_center("mir")[0][0]
@@ -373,7 +377,7 @@ def draw():
 
     hwire(c, "met2", X_VSS, 62.0, Y_VSSN)
     hwire(c, "met2", X_CTR, 67.0, Y_CTRN)
-    hwire(c, "met2", n_mirror.column(2), 52.0, Y_CTN)
+    hwire(c, "met2", n_mirror.column(5), 52.0, Y_CTN)
     for x, y in ((X_VSS, Y_VSSN), (X_CTR, Y_CTRN)):
         via(c, x, y, "met2", "met3")
 
@@ -408,7 +412,7 @@ def draw():
     ports = [("met2", min(top_x[net]), TOP[net], net) for net in ("vdd", "vss", "dp", "dn", "ib_ref", "loop_out")]
     ports += [("met3", X_GP, Y_VSS_CH, "gp"), ("met3", X_GN, Y_VSS_CH, "gn"), ("met3", X_CTR, Y_VSS_CH, "ctr"),
               ("met4", 67.0, 14.0, "ct"), ("met2", 1.5, Y_IBG, "ib_ota"),
-              ("met2", loop_in[0][0], Y_LOOPIN, "loop_in"), ("met2", 15.0, Y_ENG, "en")]
+              ("met2", loop_in[0][0], Y_LOOPIN, "loop_in"), ("met2", n_inv.strap_center("en")[0][0], Y_ENG, "en")]
     for layer, x, y, name in ports:
         c.label(layer, x, y, name)
     return c

@@ -7,29 +7,30 @@
 * ======================================================================
 * Clamp
 * ======================================================================
-* Source followers off dividers of vdd: the NMOS feeds ct from vdd once
-* it falls below about 0.1 V, the PMOS sinks once it rises above about
-* 1.1 V, and together they hold ct and the gates inside the oxide window
-* at 25 mA. The PMOS sits in the vdd well, because a well of its own on
-* ct would add its capacitance to the bias loop's output and slow the
-* start-up at ss_cold past 300 ns; its gate tap is low to make up for
-* the body effect. What they leak at 125 C returns to the OTA like
-* any other current at ct. The gates are decoupled by 4 pF because the
+* Source followers: at 25 mA the NMOS holds ct above about -0.13 V and
+* the PMOS below about vdd - 0.2 V, so ct and the gates stay inside the
+* oxide window. The PMOS sits in the vdd well, because a well of its own
+* on ct would add its capacitance to the bias loop's output and slow the
+* start-up at ss_cold. The gates are decoupled by 4 pF because the
 * devices' own gate capacitance kicks them in a fast step.
 XMCL   vdd   vcl   ct    vss   sky130_fd_pr__nfet_01v8 W=1200 L=0.15 nf=120 AD=174 AS=174 PD=1234 PS=1234
 XMCU   vss   vcu   ct    vdd   sky130_fd_pr__pfet_01v8 W=800 L=0.15 nf=80 AD=116 AS=116 PD=823 PS=823
 
 * clamp gates
-* Each gate has its own 120k divider, switched at the end that keeps its
-* clamp off while disabled: vcl rests at vss and vcu at vdd, so neither
-* clamp pulls ct while its 4 pF settles after enable.
+* Each gate is a diode of the clamp's own kind (20 uA for the NMOS, 12 uA
+* for the PMOS at tt), so the clamp's onset follows its threshold over
+* process and temperature and stays clear of ct's level, which is itself
+* a detector's gate voltage. Gates fixed as fractions of vdd let both
+* followers conduct into ct at ff, 125 C, 1.98 V. The chains are switched
+* at the end that keeps each clamp off while disabled.
 XMCE   vdiv  enb   vdd   vdd   sky130_fd_pr__pfet_01v8 W=4 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XRCLA  vdiv  vsl   vss   sky130_fd_pr__res_high_po w=1.41 l=246
-XRCLS  vsl   vcl   vss   sky130_fd_pr__res_high_po w=1.41 l=41
-XRCLB  vcl   vss   vss   sky130_fd_pr__res_high_po w=1.41 l=205
-XRCUA  vdd   vcu   vss   sky130_fd_pr__res_high_po w=1.41 l=410
-XRCUS  vcu   vsu   vss   sky130_fd_pr__res_high_po w=1.41 l=41
-XRCUB  vsu   vdivu vss   sky130_fd_pr__res_high_po w=1.41 l=41
+XRCLA  vdiv  vsl   vss   sky130_fd_pr__res_high_po w=1.41 l=200
+XRCLS  vsl   vcl   vss   sky130_fd_pr__res_high_po w=1.41 l=30
+XMCLD  vcl   vcl   vss   vss   sky130_fd_pr__nfet_01v8 W=8 L=0.15 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XRCUA  vdd   vhi   vss   sky130_fd_pr__res_high_po w=1.41 l=150
+XMCUD  vcu   vcu   vhi   vdd   sky130_fd_pr__pfet_01v8 W=8 L=0.15 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XRCUS  vcu   vsu   vss   sky130_fd_pr__res_high_po w=1.41 l=120
+XRCUB  vsu   vdivu vss   sky130_fd_pr__res_high_po w=1.41 l=60
 XMCF   vdivu en    vss   vss   sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XCCL1  vcl   vss   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCCL2  vcl   vss   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
@@ -41,10 +42,14 @@ XCSU   vsu   vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * ======================================================================
 * Event detector
 * ======================================================================
-* Followers like the clamps, on taps two steps of the dividers nearer
-* ct's level and loaded by 20k, signal a step once ct comes within about
-* 150 mV of either clamp's onset, so a step that the clamps carry at a few
-* hundred microamperes (1 to 30 kV/us) is flagged as well as a fast one.
+* Followers like the clamps, on the chains' taps nearer ct's level and
+* loaded by 20k, signal a step once ct falls below 0.1 to 0.2 V or rises
+* above 0.9 to 1.3 V, so a step that the clamps carry at a few hundred
+* microamperes is flagged as well as a fast one. The upper tap is low
+* enough that the flag, and with it the hold, lasts until the loop has
+* brought ct back after a positive step at ff, -40 C, 1.98 V, and high
+* enough that the hold ends within about 170 ns of a 100 kV/us step at
+* ss, 125 C, 1.62 V.
 * ct moves at 10 mV/ps in a 100 kV/us step.
 XMSL   evln  vsl   ct    vss   sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 AD=4.64 AS=5.8 PD=36.6 PS=45.8
 XMSU   evu   vsu   ct    vdd   sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=8 AD=4.64 AS=5.8 PD=36.6 PS=45.8

@@ -105,20 +105,24 @@ XCDR2  tapr  vss   sky130_fd_pr__cap_mim_m3_1 w=4 l=6
 * PMOS input, because the taps sit near 0.5 V and ct must reach 0.25 V.
 * Short PMOS channels: the long-channel pfet needs 1.3 V of gate drive at
 * ss, -40 C, which leaves no room for the tail at 1.62 V.
-* ib_ota arrives as a sink current on the PMOS diode; the tail is four
-* times it, for slewing the 2 pF at ct after enable.
-XM5    ib_ota ib_ota vdd vdd  sky130_fd_pr__pfet_01v8 W=20 L=0.15 AD=5.8 AS=5.8 PD=40.6 PS=40.6
-XM6    tail  ib_ota vdd  vdd  sky130_fd_pr__pfet_01v8 W=80 L=0.15 nf=4 AD=11.6 AS=17.4 PD=84 PS=126
+* ib_ota arrives as a sink current on the PMOS diode; the tail is three
+* times it, for slewing the 2 pF at ct after enable. The mirror is 0.5 um
+* long because at 0.15 um its drain-induced barrier lowering set a tail
+* of 10 uA at ff, -40 C, 1.62 V and 100 uA at ff, 125 C, 1.98 V.
+XM5    ib_ota ib_ota vdd vdd  sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 AD=1.45 AS=2.9 PD=10.58 PS=21.16
+XM6    tail  ib_ota vdd  vdd  sky130_fd_pr__pfet_01v8 W=30 L=0.5 nf=6 AD=4.35 AS=5.8 PD=31.74 PS=42.32
 XM7    mir   loop_in tail vdd  sky130_fd_pr__pfet_01v8 W=20 L=0.15 AD=5.8 AS=5.8 PD=40.6 PS=40.6
 XM8    ct    tapr  tail  vdd   sky130_fd_pr__pfet_01v8 W=20 L=0.15 AD=5.8 AS=5.8 PD=40.6 PS=40.6
-* mirror load, long for output resistance
-XM9    mir   mir   vss   vss   sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XM10   ct    mir   vss   vss   sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+* Mirror load sized so that mir sits within about 80 mV of ct, itself a
+* detector gate voltage, at every corner: the short input pair then sees
+* equal drain voltages and the OTA's offset stays under 20 mV.
+XM9    mir   mir   vss   vss   sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 AD=2.32 AS=3.48 PD=17.16 PS=25.74
+XM10   ct    mir   vss   vss   sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 AD=2.32 AS=3.48 PD=17.16 PS=25.74
 
 * cascode bias
 * A diode plus 40k gives the pairs about 0.25 V across them at every
 * corner, because the diode's Vgs follows the cascode's.
-XM17   vcas  ib_ota vdd  vdd   sky130_fd_pr__pfet_01v8 W=10 L=0.15 AD=2.9 AS=2.9 PD=20.6 PS=20.6
+XM17   vcas  ib_ota vdd  vdd   sky130_fd_pr__pfet_01v8 W=5 L=0.5 AD=1.45 AS=1.45 PD=10.58 PS=10.58
 XRCS1  vcas  vcs1  vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
 XRCS2  vcs1  vcs2  vss   sky130_fd_pr__res_high_po w=0.35 l=19.16
 XM18   vcs2  vcs2  vss   vss   sky130_fd_pr__nfet_01v8 W=2 L=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
