@@ -22,11 +22,14 @@ XMCU   vss   vcu   ct    vdd   sky130_fd_pr__pfet_01v8 W=800 L=0.15 nf=80 AD=116
 * process and temperature and stays clear of ct's level, which is itself
 * a detector's gate voltage. Gates fixed as fractions of vdd let both
 * followers conduct into ct at ff, 125 C, 1.98 V. The chains are switched
-* at the end that keeps each clamp off while disabled.
+* at the end that keeps each clamp off while disabled, and vcl is held at
+* vss then, because the off switch's leakage alone lifts it to 0.36 V and
+* the NMOS clamp would pass 67 uA into ct at ff, 125 C, 1.98 V.
 XMCE   vdiv  enb   vdd   vdd   sky130_fd_pr__pfet_01v8 W=4 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 XRCLA  vdiv  vsl   vss   sky130_fd_pr__res_high_po w=1.41 l=200
 XRCLS  vsl   vcl   vss   sky130_fd_pr__res_high_po w=1.41 l=30
 XMCLD  vcl   vcl   vss   vss   sky130_fd_pr__nfet_01v8 W=8 L=0.15 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMCLO  vcl   enb   vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XRCUA  vdd   vhi   vss   sky130_fd_pr__res_high_po w=1.41 l=150
 XMCUD  vcu   vcu   vhi   vdd   sky130_fd_pr__pfet_01v8 W=8 L=0.15 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 XRCUS  vcu   vsu   vss   sky130_fd_pr__res_high_po w=1.41 l=120
