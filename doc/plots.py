@@ -85,9 +85,11 @@ def loop_plot(run, out):
 
 def startup_plot(run, out):
     figure, axis = plt.subplots(figsize=(7, 3.5))
-    for corner in CORNERS:
-        table = read_table(run / "startup" / corner / "startup.dat")
-        axis.plot(table.scale * 1e9, column(table, "ct"), label=corner)
+    runs = [(corner, corner) for corner in CORNERS] + [("ff_cold_temp_125", "ff, 125 C, 1.98 V")]
+    for folder, label in runs:
+        table = read_table(run / "startup" / folder / "startup.dat")
+        axis.plot(table.scale * 1e9, column(table, "ct"), label=label)
+    axis.set_xlim(0, 500)
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("ct (V)")
     axis.legend()
