@@ -446,8 +446,9 @@ misses today.
      - Not built yet. The hold will release once the return's current is
        below threshold and ct is within 1 mV of its level frozen at the
        event, plus the detector's settling.
-     - cmti_upsets at 100 kV/us at every corner (pending today), with the
-       common-mode band.
+     - cmti_upsets at 100 kV/us at every corner, with the common-mode
+       band. The case holds since B1 (CI run of 2026-12-22, commit
+       530038d), because ct is back before the fixed release.
    * - F3
      - CI took 220 CPU-minutes in a fresh clone with other runs on the
        machine, so a 2-core machine would need more than the 120 minutes
@@ -472,7 +473,7 @@ misses today.
      - costs margin
      - Not built yet. The budget asks for 50 mV of margin at 100 kV/us.
      - cmti_oxide at every corner, with 50 mV of margin, with the
-       common-mode band.
+       common-mode band. Since B1 the worst is 0.276 V at ss_hot.
    * - F5
      - A return referenced to ct's slow average holds ct to that average,
        so start-up at ss_cold would take about 600 us, and after a
@@ -620,3 +621,26 @@ The table gives what the runs showed against the plan.
        and a stiffer centre divider did not help
        (doc/notes/transmitter-amplitude.md).
      - cmti_tx_upsets.
+
+
+7. Finding of the bias loop at the fast, hot crossing
+=====================================================
+
+The table gives the one finding, from a run of the startup bench with the
+channel connected as ``olexa_rx`` connects it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - ff, 125 C, 1.98 V: clamp gates fixed from vdd leaked 21 uA into
+       ct, and a 0.15 um tail mirror ran 100 uA; settling 394 ns.
+     - blocks loop_settling
+     - Clamp gates on diodes; OTA mirrors 0.5 um.
+     - loop_settling_ff_hot, replica_current rows.

@@ -111,3 +111,9 @@ The receiver's link, cmti, trim and drift runs did not change, yet took 102.1, 6
 **Changes.** The tx bench runs at trtol 0.25, because at the default of 7 it read the carrier a third low (doc/notes/tx-integration-damping.md); it costs about twice as much. The model's transmitter part is a bench of its own (model_e2e), so the planted fault on the model's distortion row reruns only the receiver's model bench, and its transistor reference is the transmitter's own run into the held channel, which skips a second run with the trim. KLU in place of the default solver took a link_e2e run at tt from 315 to 296 s with every figure within 1 ps, and without the breakpoint source the run took the same 70,560 steps; neither is used. In a link_e2e run 70% of the time is device evaluation (208 of 295 s), so its cost follows the steps and the transistor count.
 
 **What the budget means now.** A fourth run, of commit ba01f18 with the same figures, took 128.0 CPU-minutes in 19 min 56 s, the receiver's four groups 62.2 and the transmitter's 48.8. All four runs meet 200 CPU-minutes as measured. In the run of d7e66a9 the transmitter's runs took 48.9 CPU-minutes against the 40 set aside for them, and on the machine at its slowest the whole run would be over the budget. The levers left are those of the plan: fewer devices in the static cells that every step evaluates (the two-segment trim replaces the trim cells), and a transmitter with fewer devices on its carrier path.
+
+## The startup bench on the whole channel
+
+**Change.** The startup bench runs the whole channel, with the slicer's cells on ct and its codes held as the sequencer holds them, for 2 us at six points (the five corners and ff, 125 C, 1.98 V), where it ran the core with two diodes in place of the slicer for 0.8 us at five. The six runs took 2.9 CPU-minutes run on their own (`signoff sim signoff/olexa.toml startup`, 174 s user and 2 s system).
+
+**Runs.** The CI runs of commits 9bbac42 and 530038d took 143.5 CPU-minutes in 22 min 9 s and 137.3 in 21 min 11 s on 8 cores, each in a fresh clone with nothing else running. Groups were not sampled in these runs, so the transmitter's share is not read again.
