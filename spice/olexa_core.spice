@@ -113,7 +113,7 @@ XM5    ib_ota ib_ota vdd vdd  sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 AD=1.45 AS
 XM6    tail  ib_ota vdd  vdd  sky130_fd_pr__pfet_01v8 W=30 L=0.5 nf=6 AD=4.35 AS=5.8 PD=31.74 PS=42.32
 XM7    mir   loop_in tail vdd  sky130_fd_pr__pfet_01v8 W=20 L=0.15 AD=5.8 AS=5.8 PD=40.6 PS=40.6
 XM8    ct    tapr  tail  vdd   sky130_fd_pr__pfet_01v8 W=20 L=0.15 AD=5.8 AS=5.8 PD=40.6 PS=40.6
-* Mirror load sized so that mir sits within about 80 mV of ct, itself a
+* Mirror load sized so that mir sits within about 90 mV of ct, itself a
 * detector gate voltage, at every corner: the short input pair then sees
 * equal drain voltages and the OTA's offset stays under 20 mV.
 XM9    mir   mir   vss   vss   sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 AD=2.32 AS=3.48 PD=17.16 PS=25.74
