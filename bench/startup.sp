@@ -29,8 +29,8 @@ xrx     gp gn ct ibias vref en low low low low low code5 low
 +       low low low low low dout dp vdd 0 olexa_rx_held
 cload   dout  0     1p
 
-* The final value is read at 2 us: the clamp gates and the DAC
-* reference still creep for about a microsecond after enable.
+* ct is judged against its level at 2 us, so that a slow creep after
+* the first few hundred nanoseconds counts against the settling.
 .control
 set num_threads=1
 save v(vdd) v(en) v(ct) v(dp) v(xrx.dn) v(xrx.ib_ref) v(xrx.xcore.tapr) v(xrx.loop_core)

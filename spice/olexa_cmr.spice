@@ -20,11 +20,10 @@ XMCU   vss   vcu   ct    vdd   sky130_fd_pr__pfet_01v8 W=800 L=0.15 nf=80 AD=116
 * Each gate is a diode of the clamp's own kind (20 uA for the NMOS, 12 uA
 * for the PMOS at tt), so the clamp's onset follows its threshold over
 * process and temperature and stays clear of ct's level, which is itself
-* a detector's gate voltage. Gates fixed as fractions of vdd let both
-* followers conduct into ct at ff, 125 C, 1.98 V. The chains are switched
-* at the end that keeps each clamp off while disabled, and vcl is held at
-* vss then, because the off switch's leakage alone lifts it to 0.36 V and
-* the NMOS clamp would pass 67 uA into ct at ff, 125 C, 1.98 V.
+* a detector's gate voltage. The chains are switched at the end that
+* keeps each clamp off while disabled, and vcl is held at vss then,
+* because the off switch's leakage alone lifts it to 0.36 V and the NMOS
+* clamp would pass 67 uA into ct at ff, 125 C, 1.98 V.
 XMCE   vdiv  enb   vdd   vdd   sky130_fd_pr__pfet_01v8 W=4 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 XRCLA  vdiv  vsl   vss   sky130_fd_pr__res_high_po w=1.41 l=200
 XRCLS  vsl   vcl   vss   sky130_fd_pr__res_high_po w=1.41 l=30

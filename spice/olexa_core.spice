@@ -107,8 +107,9 @@ XCDR2  tapr  vss   sky130_fd_pr__cap_mim_m3_1 w=4 l=6
 * ss, -40 C, which leaves no room for the tail at 1.62 V.
 * ib_ota arrives as a sink current on the PMOS diode; the tail is three
 * times it, for slewing the 2 pF at ct after enable. The mirror is 0.5 um
-* long because at 0.15 um its drain-induced barrier lowering set a tail
-* of 10 uA at ff, -40 C, 1.62 V and 100 uA at ff, 125 C, 1.98 V.
+* long, because at 0.15 um drain-induced barrier lowering between the
+* diode's and the tail's drain voltages moves the tail tenfold over the
+* corners.
 XM5    ib_ota ib_ota vdd vdd  sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 AD=1.45 AS=2.9 PD=10.58 PS=21.16
 XM6    tail  ib_ota vdd  vdd  sky130_fd_pr__pfet_01v8 W=30 L=0.5 nf=6 AD=4.35 AS=5.8 PD=31.74 PS=42.32
 XM7    mir   loop_in tail vdd  sky130_fd_pr__pfet_01v8 W=20 L=0.15 AD=5.8 AS=5.8 PD=40.6 PS=40.6

@@ -25,3 +25,5 @@
 On a second mismatch draw (`signoff sim signoff/olexa.toml cmti --corner tt --samples 4 --seed 7 --at state=0 --at pol=1 --at slew_kvus=100`, outside CI) the four samples held the output for 102 to 119 ns with no crossing.
 
 Each fix was checked on the cases that showed the failure (`signoff sim signoff/olexa.toml cmti --corner C --at state=S --at pol=P --at slew_kvus=100` and the startup bench, outside CI). The figures of the design at every corner are in the CI run recorded in the README.
+
+Later the clamp gates moved from these dividers onto diodes of the clamps' own kind, because fixed fractions of vdd let the followers conduct into ct at ff, 125 C, 1.98 V (doc/notes/bias-loop-fast-hot.md).
