@@ -130,9 +130,10 @@ The table gives each finding, its severity, the fix and its coverage.
    * - R10
      - At 35 mV the ss_hot swing is below the 12 mV threshold.
      - stretch only
-     - None needed with the present detector: 35 mV is received without
-       error at all four corners. In a design run before the centre-tap
-       fix the rising delay at ss_hot reached 7.7 ns at 35 mV.
+     - None taken, as a stretch row. Without mismatch 35 mV is received
+       at every corner in CI, but at ss_hot the carrier only just reaches
+       the threshold, so whether it is received depends on where the trim
+       lands within its step, and some parts receive no bit there.
      - stretch_35mv printed.
    * - C1
      - A part trimmed at -40 C and warmed to 125 C keeps a code that no

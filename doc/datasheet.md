@@ -83,6 +83,8 @@ The table gives the figures at each corner: tt is 1.80 V and 27 C, ss_hot 1.62 V
 | model's distortion, PRBS7 (ns) | 0.58 | 0.17 | 0.91 | 0.59 | 0.98 | 1.5 | model, CI run of 2026-12-22 (commit 530038d) |
 | model bit errors at 200 Mb/s (stretch) | 0 | 0 | 0 | 0 | 0 | 0 | model, CI run of 2026-12-22 (commit 530038d) |
 
+In the 35 mV row at ss_hot the carrier only just reaches the default threshold: whether it is received depends on where the trim lands within its step, and some parts receive no bit there (section 17).
+
 The channel's supply current excludes the sequencer, whose logic is not simulated at transistor level. The routed sequencer draws 68 uA at the slow corner (1.60 V) and 81 uA at the fast corner (1.95 V) at 50 MHz, from the flow's power report (section 11), so the whole receive channel draws about 1.18 mA at tt.
 
 The bias loop was also run at ff, 125 C, 1.98 V with resistors and capacitors low, where the thresholds are lowest and the OTA and the clamps stray furthest from their typical currents: ct settles in 162 ns and the replica current is 1.080 of twice ib_ref (project rows loop_settling_ff_hot and replica_current_ff_hot, CI run of 2026-12-22, commit 530038d). The startup bench runs the whole channel with its codes held as the sequencer holds them while the loop settles (code 32, half step and threshold off, ready low) and reads ct's final level 2 us after enable. At the 17 crossings of tt, ss and ff with -40 and 125 C and 1.62 and 1.98 V, passives against transistors among them, ct settles in 162 to 203 ns and the replica current is 1.006 to 1.080 of twice ib_ref (extracted core, `bench/sim.py startup`, outside CI, commit 73925cf).
@@ -340,8 +342,8 @@ Every case holds, the negative step with din high at ss_cold among them, which d
 
 ## 17. Limitations
 
-- The trim drift rows are open. At the slow corners, where the rows are run, a part trimmed at one end of the range carries up to about 10 mV of residual offset to the other end over the 20-sample draws run so far (6.3 mV on the draw of the last CI run, 10.1 mV on the draw before it, section 6.3). At the fast corner the path's common drift (section 6.3) adds to the mismatch share, so a part trimmed at -40 C and run at 125 C can have its idle level reach the default threshold and then misses the distortion row. The channel must be enabled again after such a change of temperature.
-- Distortion exceeds 1.5 ns at 35 mV and ss_hot and at 70 mV and ss_cold in the sweep (section 14), and the CI run's 35 mV case at ss_hot gives 1.89 ns. The specified carrier is 49 mV.
+- The trim drift rows are open. At the slow corners, where the rows are run, a part trimmed at one end of the range carries up to about 10 mV of residual offset to the other end over the 20-sample draws run so far (6.3 mV on the draw of the last CI run, 10.1 mV on the draw before it, section 6.3). At the fast corner the path's common drift (section 6.3) adds to the mismatch share, so a part trimmed at -40 C and run at 125 C can have its idle level pass the default threshold; dout then reads carrier with none, and no data is received until en is raised again. The channel must be enabled again after such a change of temperature.
+- Distortion exceeds 1.5 ns at 35 mV and ss_hot and at 70 mV and ss_cold in the sweep (section 14), and the CI run's 35 mV case at ss_hot gives 1.89 ns. At ss_hot a 35 mV carrier only just reaches the default threshold, so whether it is received depends on where the trim lands within its step, and some parts receive no bit at 35 mV there. The specified carrier is 49 mV.
 - Current-factor mismatch is not modelled by the kit for nfet_01v8 (section 6.3).
 - Ground steps of 0.1 kV/us upset the output in 10 of the 20 cases over the five corners, among them the positive step with the output low at every corner (section 9). At 100 kV/us the output holds in every case, but the hold still releases a fixed time after the flag, so it relies on the bias loop bringing the centre tap back in time; on one of three mismatch samples at ss_hot the release came 6.8 ns before the end of the bench's upset window (section 9). Between the two, a positive 10 kV/us step with the output low and a 1 kV/us step held for 200 ns upset the output at tt (outside CI, section 9).
 - The transmitter's carrier runs above its window at every corner (up to 117 mV at the gates at ff_cold_rhigh), and with it the end-to-end distortion misses its row at tt, ss_cold and ff_cold_rhigh and the model's end-to-end delay misses by 19% at ff_cold and ff_cold_rhigh (sections 10, 15 and 16).
