@@ -16,9 +16,9 @@ A ground step between the transmitter and the receiver drives the barrier's C dV
 
 ## 1. Results
 
-The table lists every row of the specification and the project's own rows, from the CI run of 2026-12-22 (`.ci/run` on a fresh clone of commit 530038d, `signoff run` on both configurations). The bias loop changed in this run's design: the OTA's tail and cascode-bias mirrors are 0.5 um long and its mirror load wider, the core is redrawn for them, and the clamp gates of `olexa_cmr` sit on diodes of the clamps' own kind (doc/notes/bias-loop-fast-hot.md). Every receiver figure therefore moved a little, and the replica now runs within 6% of twice the bench bias copy at the five corners (8 to 12% above it before). Every transistor figure comes from the extracted core (`olexa_core`, drawn) with the other blocks as schematics with estimated wire loads and junction areas, the clamp and event block `olexa_cmr` among them, and the transmitter `olexa_tx` is a schematic; the model rows come from the real-number model with the parameters of that corner's block runs, and the flow rows from the sequencer's routed layout. The worst value over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_cold_rhigh) is given, and over 20 fixed-seed mismatch samples where the row asks for them. The rows named ff_hot run at ff, 125 C, 1.98 V with resistors and capacitors low, the crossing where the bias loop once settled in 394 ns. The specification's link rows run one PRBS7 period; the project's link rows at threshold codes 4 and 8 and at the offset extremes run a 29-bit pattern that keeps PRBS7's longest runs with an isolated bit after each, and gave every delay and distortion within 3 ps of PRBS7 (doc/notes/ci-cpu-budget.md). Sign-off's own table marks these rows "on the schematic" because the other blocks stay schematics; each run's `cells.spice` holds the core's extraction.
+The table lists every row of the specification and the project's own rows, from the CI run of 2026-12-22 (`.ci/run` on a fresh clone of commit 530038d, `signoff run` on both configurations); the later run of commit 6fe1d13, whose changes after 530038d are in documents and comments only, gave every row's figure to the last digit printed. The bias loop changed in this run's design: the OTA's tail and cascode-bias mirrors are 0.5 um long and its mirror load wider, the core is redrawn for them, and the clamp gates of `olexa_cmr` sit on diodes of the clamps' own kind (doc/notes/bias-loop-fast-hot.md). Every receiver figure therefore moved a little, and the replica now runs within 6% of twice the bench bias copy at the five corners (8 to 12% above it before). Every transistor figure comes from the extracted core (`olexa_core`, drawn) with the other blocks as schematics with estimated wire loads and junction areas, the clamp and event block `olexa_cmr` among them, and the transmitter `olexa_tx` is a schematic; the model rows come from the real-number model with the parameters of that corner's block runs, and the flow rows from the sequencer's routed layout. The worst value over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_cold_rhigh) is given, and over 20 fixed-seed mismatch samples where the row asks for them. The rows named ff_hot run at ff, 125 C, 1.98 V with resistors and capacitors low, the crossing where the bias loop once settled in 394 ns. The specification's link rows run one PRBS7 period; the project's link rows at threshold codes 4 and 8 and at the offset extremes run a 29-bit pattern that keeps PRBS7's longest runs with an isolated bit after each, and gave every delay and distortion within 3 ps of PRBS7 (doc/notes/ci-cpu-budget.md). Sign-off's own table marks these rows "on the schematic" because the other blocks stay schematics; each run's `cells.spice` holds the core's extraction.
 
-CI took 21 min 11 s of wall time and 137.3 CPU-minutes (user and system of the whole run, children included) on 8 cores, read by `/usr/bin/time` on `bash .ci/run` in a fresh clone of commit 530038d with nothing else running. A run of commit 9bbac42, the same design without the switch that holds vcl at vss while disabled, took 22 min 9 s and 143.5 CPU-minutes; its figures differ from these by at most 0.07 mV of carrier at the gates, 3 ps of delay or distortion and 0.8 ns of settling, except the two drift rows (below). The plan's budget is 200 CPU-minutes, so that a 2-core machine finishes within the 120 minutes that CI allows. The startup bench now runs the whole channel for 2 us at six points (the five corners and ff_hot) where it ran the core with stand-ins for 0.8 us at five; its six runs took 2.9 CPU-minutes when run on their own (`signoff sim` on commit 530038d, outside CI). The machine's speed varies between runs by up to 1.6 times (doc/notes/ci-cpu-budget.md), so a run at the slowest speed seen would come near the budget. The CPU was not sampled by group in this run, so the transmitter's share against its 40 CPU-minutes is not read again (48.8 in the run of commit ba01f18). The budget by group, the figures measured before and the levers taken and left are in doc/notes/ci-cpu-budget.md.
+CI took 20 min 34 s of wall time and 131.9 CPU-minutes (user and system of the whole run, children included) on 8 cores, read by `/usr/bin/time` on `bash .ci/run` in a fresh clone of commit 6fe1d13 with nothing else running; the run of commit 530038d, the same simulations, took 21 min 11 s and 137.3 CPU-minutes. A run of commit 9bbac42, the same design without the switch that holds vcl at vss while disabled, took 22 min 9 s and 143.5 CPU-minutes; its figures differ from these by at most 0.07 mV of carrier at the gates, 3 ps of delay or distortion and 0.8 ns of settling, except the two drift rows (below). The plan's budget is 200 CPU-minutes, so that a 2-core machine finishes within the 120 minutes that CI allows. The startup bench now runs the whole channel for 2 us at six points (the five corners and ff_hot) where it ran the core with stand-ins for 0.8 us at five; its six runs took 2.9 CPU-minutes when run on their own (`signoff sim` on commit 530038d, outside CI). The machine's speed varies between runs by up to 1.6 times (doc/notes/ci-cpu-budget.md), so a run at the slowest speed seen would come near the budget. The CPU was not sampled by group in this run, so the transmitter's share against its 40 CPU-minutes is not read again (48.8 in the run of commit ba01f18). The budget by group, the figures measured before and the levers taken and left are in doc/notes/ci-cpu-budget.md.
 
 The table below gives each row's worst figure and its status. The transmitter's rows follow the receiver's; the ground-step rows with the transmitter are over its 20 cases at 100 kV/us.
 

@@ -173,7 +173,7 @@ The channel holds its output through every one of the 20 fast steps over the fiv
 | ss_cold, -40 C, 1.62 V | 0.035 | 0.19 | 0.055 | 0.064 |
 | ff_cold, -40 C, 1.98 V | 0.069 | 0.093 | 0.14 | 0.080 |
 
-Each figure is the highest slew that held in kV/us; the first upset lies within 8% above it. The search stops at the first upset. Fast steps are held again by the clamp and the hold (every 100 kV/us case of the table above, and every 200 kV/us case at tt), while steps in between can still upset (at tt a positive 10 kV/us step with the output low, and 1 kV/us held for 200 ns in either state and sign, which moves the centre tap too little for the event followers), so these figures mark where upsets begin, not the fastest step the channel survives. The runs (`make cmti CORNER=tt`, `CORNER=ss TEMP=-40 VDD=1.62` and `CORNER=ff TEMP=-40 VDD=1.98`, 2026-12-21, on the design of the CI run) are outside CI.
+Each figure is the highest slew that held in kV/us; the first upset lies within 8% above it. The search stops at the first upset. Fast steps are held again by the clamp and the hold (every 100 kV/us case of the table above, and every 200 kV/us case at tt), while steps in between can still upset (at tt a positive 10 kV/us step with the output low, and 1 kV/us held for 200 ns in either state and sign, which moves the centre tap too little for the event followers), so these figures mark where upsets begin, not the fastest step the channel survives. The runs (`make cmti CORNER=tt`, `CORNER=ss TEMP=-40 VDD=1.62` and `CORNER=ff TEMP=-40 VDD=1.98`, 2026-12-21, commit ad9f04d, before the bias loop's mirrors and the clamp gates changed) are outside CI.
 
 ## 10. Real-number model
 
@@ -348,7 +348,7 @@ Every case holds, the negative step with din high at ss_cold among them, which d
 - Ground steps of 0.1 kV/us upset the output in 10 of the 20 cases over the five corners, among them the positive step with the output low at every corner (section 9). At 100 kV/us the output holds in every case, but the hold still releases a fixed time after the flag, so it relies on the bias loop bringing the centre tap back in time; on one of three mismatch samples at ss_hot the release came 6.8 ns before the end of the bench's upset window (section 9). Between the two, a positive 10 kV/us step with the output low and a 1 kV/us step held for 200 ns upset the output at tt (outside CI, section 9).
 - The transmitter's carrier runs above its window at every corner (up to 117 mV at the gates at ff_cold_rhigh), and with it the end-to-end distortion misses its row at tt, ss_cold and ff_cold_rhigh and the model's end-to-end delay misses by 19% at ff_cold and ff_cold_rhigh (sections 10, 15 and 16).
 - The transmitter's figures depend on the simulator's time step: at ngspice's default trtol of 7, Gear integration read the carrier a third low and the frequency 7% low. The tx bench runs at 0.25 and the end-to-end decks at 1 (doc/notes/tx-integration-damping.md).
-- CI took 137.3 CPU-minutes in the last run, against a budget of 200. The machine's speed has varied by up to 1.6 times between runs, and at the slowest speed seen this CI would come near the budget (README).
+- CI took 131.9 CPU-minutes in the last run (commit 6fe1d13), against a budget of 200. The machine's speed has varied by up to 1.6 times between runs, and at the slowest speed seen this CI would come near the budget (README).
 - The clamp and event block (`olexa_cmr`) is simulated as a schematic with estimated wire loads; it is not drawn yet.
 - The transmitter (`olexa_tx`) is simulated as a schematic with estimated wire loads; it is not drawn yet.
 - The sequencer's power is the flow's estimate with default activity, not a simulated workload, and the routed netlist is checked by the flow's own steps only.

@@ -9,7 +9,7 @@
 
 **Fix.** Each clamp gate in `olexa_cmr` is now a diode of the clamp's own kind at the end of its chain, so the clamps' onsets follow their thresholds as ct does, and the event taps sit above and below the diodes. The tail mirror and the cascode bias source (XM5, XM6, XM17) are 0.5 um long with a tail of three times ib_ota, and the mirror load (XM9, XM10) is 16 um by 0.5 um, so mir stays within 90 mV of ct. The core was redrawn for the new devices.
 
-**Results.** Over 17 crossings of tt, ss and ff with -40 and 125 C and 1.62 and 1.98 V, passives against transistors among them, ct settles in 162 to 203 ns and the replica current is 1.006 to 1.085 of twice ib_ref (startup bench through `bench/sim.py`, extracted core, outside CI). The clamps and followers take under 1 uA at ct's level at every one of those crossings, and the lower clamp holds ct above -0.13 V at 25 mA (DC sweep of `olexa_cmr` alone).
+**Results.** Over 17 crossings of tt, ss and ff with -40 and 125 C and 1.62 and 1.98 V, passives against transistors among them, ct settles in 162 to 203 ns and the replica current is 1.006 to 1.080 of twice ib_ref (startup bench through `bench/sim.py`, extracted core, outside CI, commit 73925cf, with the hold of vcl below). The clamps and followers take under 1 uA at ct's level at every one of those crossings, and the lower clamp holds ct above -0.13 V at 25 mA (DC sweep of `olexa_cmr` alone).
 
 **Trade-offs met on the way.**
 

@@ -116,4 +116,4 @@ The receiver's link, cmti, trim and drift runs did not change, yet took 102.1, 6
 
 **Change.** The startup bench runs the whole channel, with the slicer's cells on ct and its codes held as the sequencer holds them, for 2 us at six points (the five corners and ff, 125 C, 1.98 V), where it ran the core with two diodes in place of the slicer for 0.8 us at five. The six runs took 2.9 CPU-minutes run on their own (`signoff sim signoff/olexa.toml startup` on commit 530038d, 174 s user and 2 s system).
 
-**Runs.** The CI runs of commits 9bbac42 and 530038d took 143.5 CPU-minutes in 22 min 9 s and 137.3 in 21 min 11 s on 8 cores, each in a fresh clone with nothing else running. Groups were not sampled in these runs, so the transmitter's share is not read again.
+**Runs.** The CI runs of commits 9bbac42 and 530038d took 143.5 CPU-minutes in 22 min 9 s and 137.3 in 21 min 11 s on 8 cores, each in a fresh clone with nothing else running. A run of commit 6fe1d13, the same simulations with every row's worst figure equal, took 131.9 CPU-minutes in 20 min 34 s. Groups were not sampled in these runs, so the transmitter's share is not read again.
