@@ -343,7 +343,7 @@ Every case holds, the negative step with din high at ss_cold among them, which d
 ## 17. Limitations
 
 - The trim drift rows are open. At the slow corners, where the rows are run, a part trimmed at one end of the range carries up to about 10 mV of residual offset to the other end over the 20-sample draws run so far (6.3 mV on the draw of the last CI run, 10.1 mV on the draw before it, section 6.3). At the fast corner the path's common drift (section 6.3) adds to the mismatch share, so a part trimmed at -40 C and run at 125 C can have its idle level pass the default threshold; dout then reads carrier with none, and no data is received until en is raised again. The channel must be enabled again after such a change of temperature.
-- Distortion exceeds 1.5 ns at 35 mV and ss_hot and at 70 mV and ss_cold in the sweep (section 14), and the CI run's 35 mV case at ss_hot gives 1.89 ns. At ss_hot a 35 mV carrier only just reaches the default threshold, so whether it is received depends on where the trim lands within its step, and some parts receive no bit at 35 mV there. The specified carrier is 49 mV.
+- Distortion exceeds 1.5 ns at 35 mV and ss_hot and at 70 mV and ss_cold in the sweep (section 14), and the 35 mV case at ss_hot gives 2.30 ns with a rising delay of 4.45 ns (extracted core, CI run of commit 6fe1d13). At ss_hot a 35 mV carrier only just reaches the default threshold, so whether it is received depends on where the trim lands within its step, and some parts receive no bit at 35 mV there. The specified carrier is 49 mV.
 - Current-factor mismatch is not modelled by the kit for nfet_01v8 (section 6.3).
 - Ground steps of 0.1 kV/us upset the output in 10 of the 20 cases over the five corners, among them the positive step with the output low at every corner (section 9). At 100 kV/us the output holds in every case, but the hold still releases a fixed time after the flag, so it relies on the bias loop bringing the centre tap back in time; on one of three mismatch samples at ss_hot the release came 6.8 ns before the end of the bench's upset window (section 9). Between the two, a positive 10 kV/us step with the output low and a 1 kV/us step held for 200 ns upset the output at tt (outside CI, section 9).
 - The transmitter's carrier runs above its window at every corner (up to 117 mV at the gates at ff_cold_rhigh), and with it the end-to-end distortion misses its row at tt, ss_cold and ff_cold_rhigh and the model's end-to-end delay misses by 19% at ff_cold and ff_cold_rhigh (sections 10, 15 and 16).
